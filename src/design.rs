@@ -1,0 +1,166 @@
+//! The design file (design/channel.toml): the kit and the sizes the netlister
+//! and the tiler draw. Every length is read in micrometres and kept in
+//! nanometres on the manufacturing grid.
+
+use std::fmt;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::layout::primitives::TOP_PLATE_INSET;
+use crate::pdk;
+
+#[derive(Debug)]
+pub struct DesignError(pub String);
+
+impl fmt::Display for DesignError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for DesignError {}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DesignFile {
+    kit: String,
+    tgate: TgateFile,
+    cunit: CunitFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TgateFile {
+    nmos_width_um: f64,
+    nmos_length_um: f64,
+    pmos_width_um: f64,
+    pmos_length_um: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CunitFile {
+    width_um: f64,
+    length_um: f64,
+}
+
+/// Transmission-gate sizes, one finger per device.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tgate {
+    pub nmos_width: i32,
+    pub nmos_length: i32,
+    pub pmos_width: i32,
+    pub pmos_length: i32,
+}
+
+/// One cap_cmim unit.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cunit {
+    pub width: i32,
+    pub length: i32,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Design {
+    /// The file it was read from, as given, for generator lines.
+    pub source: String,
+    pub tgate: Tgate,
+    pub cunit: Cunit,
+}
+
+/// Narrowest MOS the tiler draws: one contact with its Activ enclosure.
+pub const MOS_MIN_WIDTH: i32 = pdk::CNT_A + 2 * pdk::CNT_C;
+
+/// Smallest unit side the tiler draws: the TopMetal1 plate (TM1.a) kept inside the MIM.
+pub const CUNIT_MIN_SIDE: i32 = pdk::TM1_A + 2 * TOP_PLATE_INSET;
+
+/// Lengths sit on a 10 nm step so that a gate's centre stays on the grid.
+const LENGTH_STEP: i32 = 2 * pdk::GRID;
+
+pub fn load(path: &Path) -> Result<Design, DesignError> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| DesignError(format!("cannot read design file {}: {error}", path.display())))?;
+    parse(&text, &path.display().to_string())
+}
+
+pub fn parse(text: &str, source: &str) -> Result<Design, DesignError> {
+    let file: DesignFile =
+        toml::from_str(text).map_err(|error| DesignError(format!("design file {source} is not valid: {error}")))?;
+
+    if file.kit != pdk::KIT {
+        return Err(DesignError(format!(
+            "design file {source} names kit '{}', but leasizer draws for {} only",
+            file.kit,
+            pdk::KIT
+        )));
+    }
+
+    let tgate = Tgate {
+        nmos_width: width(file.tgate.nmos_width_um, "tgate.nmos_width_um", source)?,
+        nmos_length: length(file.tgate.nmos_length_um, pdk::GAT_A3, "tgate.nmos_length_um", source)?,
+        pmos_width: width(file.tgate.pmos_width_um, "tgate.pmos_width_um", source)?,
+        pmos_length: length(file.tgate.pmos_length_um, pdk::GAT_A4, "tgate.pmos_length_um", source)?,
+    };
+
+    let cunit = Cunit {
+        width: mim_side(file.cunit.width_um, "cunit.width_um", source)?,
+        length: mim_side(file.cunit.length_um, "cunit.length_um", source)?,
+    };
+    let area = cunit.width as i64 * cunit.length as i64;
+    if !(pdk::MIM_F..=pdk::MIM_G).contains(&area) {
+        return Err(DesignError(format!(
+            "design file {source}: cunit area {:.3} um2 is outside MIM.f and MIM.g ({:.2} to {:.0} um2)",
+            area as f64 * 1e-6,
+            pdk::MIM_F as f64 * 1e-6,
+            pdk::MIM_G as f64 * 1e-6
+        )));
+    }
+
+    Ok(Design { source: source.to_string(), tgate, cunit })
+}
+
+/// A length in micrometres as nanometres, refused off the given step.
+fn nanometres(value: f64, step: i32, key: &str, source: &str) -> Result<i32, DesignError> {
+    if !value.is_finite() || value <= 0.0 || value > 1000.0 {
+        return Err(DesignError(format!("design file {source}: {key} = {value} is not a length in um")));
+    }
+    let nm = (value * 1000.0).round();
+    if (nm - value * 1000.0).abs() > 1e-6 || nm as i32 % step != 0 {
+        return Err(DesignError(format!("design file {source}: {key} = {value} um is not on the {step} nm step")));
+    }
+    Ok(nm as i32)
+}
+
+fn width(value: f64, key: &str, source: &str) -> Result<i32, DesignError> {
+    let nm = nanometres(value, pdk::GRID, key, source)?;
+    if nm < MOS_MIN_WIDTH {
+        return Err(DesignError(format!(
+            "design file {source}: {key} = {value} um is under {} um, the narrowest contacted device",
+            MOS_MIN_WIDTH as f64 / 1000.0
+        )));
+    }
+    Ok(nm)
+}
+
+fn length(value: f64, minimum: i32, key: &str, source: &str) -> Result<i32, DesignError> {
+    let nm = nanometres(value, LENGTH_STEP, key, source)?;
+    if nm < minimum {
+        return Err(DesignError(format!(
+            "design file {source}: {key} = {value} um is under the 3.3 V minimum of {} um",
+            minimum as f64 / 1000.0
+        )));
+    }
+    Ok(nm)
+}
+
+fn mim_side(value: f64, key: &str, source: &str) -> Result<i32, DesignError> {
+    let nm = nanometres(value, LENGTH_STEP, key, source)?;
+    if nm < CUNIT_MIN_SIDE.max(pdk::MIM_A) {
+        return Err(DesignError(format!(
+            "design file {source}: {key} = {value} um is under {} um, the smallest unit with its TopMetal1 plate inside the MIM",
+            CUNIT_MIN_SIDE.max(pdk::MIM_A) as f64 / 1000.0
+        )));
+    }
+    Ok(nm)
+}

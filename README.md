@@ -1,0 +1,38 @@
+# leasizer
+
+leasizer sizes and draws a capacitive-sensor readout channel in IHP SG13G2 with the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the cap_cmim capacitor. The channel is a switched-capacitor charge amplifier with reset, 0.5 pF or 1 pF feedback, transmission-gate switches and a sample-and-hold, around a rail-to-rail class-AB op-amp. It reads coated MEMS cantilevers of 0.5 pF to 1 pF.
+
+leasizer is written in Rust. One circuit model drives both the SPICE netlists in cells/ and the layouts, which the tiler draws shape by shape from the SG13G2 Layout Rules into GDS (crate gds21). No kit PCell or cell is used.
+
+## Use
+
+    make          # netlists into cells/ and layouts into build/gds/, from design/channel.toml
+    make test     # the Rust tests
+
+Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the project's machines. `signoff run signoff/channel.toml` judges DRC, LVS, extraction, the specification rows, the committed netlists against the built ones and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, the list of what is unmet or not built yet.
+
+signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.ci/run) runs `make test`, builds every netlist and layout from source, runs `signoff run signoff/channel.toml` whole, prints signoff/pending and fails when signoff fails.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| tgate | a, b, en, en_b, vdd, vss | transmission gate, hv NMOS in a p+ guard ring and hv PMOS in an NWell with an n+ guard ring |
+| cunit | top, bottom | one cap_cmim unit, TopMetal1 top plate, Metal5 bottom plate |
+
+The sizes are in design/channel.toml: the tgate's NMOS is 1 um / 0.45 um and its PMOS 1 um / 0.40 um, and the unit capacitor is 9 um x 9 um.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust 1.95 (cargo) | leasizer |
+| signoff | sign-off |
+| Magic, netgen, KLayout, ngspice | called by signoff |
+| IHP SG13G2 kit under PDK_ROOT | models, layout rules, DRC deck |
+
+The crates are those named in Cargo.toml at the releases pinned in Cargo.lock. gds21 0.2.0 is the newest release that is not a pre-release.
