@@ -25,8 +25,10 @@ netlist: views
 
 gds: views
 
-test:
+# Rust tests, then the own layout checks on the built GDS
+test: views
 	$(CARGO) test --release --locked
+	$(LEASIZER) check --design $(DESIGN) --gds build/gds
 
 signoff: views
 	signoff run signoff/channel.toml

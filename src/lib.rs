@@ -1,5 +1,6 @@
 //! leasizer sizes and tiles a capacitive-sensor readout channel in IHP SG13G2.
 
+pub mod check;
 pub mod design;
 pub mod layout;
 pub mod netlist;

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use leasizer::{design, layout, netlist};
+use leasizer::{check, design, layout, netlist};
 
 #[derive(Parser)]
 #[command(name = "leasizer", version, about = "Sizes and tiles a capacitive-sensor readout channel in IHP SG13G2")]
@@ -27,6 +27,13 @@ enum Command {
         design: PathBuf,
         #[arg(long, default_value = "build/gds")]
         out: PathBuf,
+    },
+    /// Check the drawn GDS: guard rings closed around the devices that need them
+    Check {
+        #[arg(long, default_value = "design/channel.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
     },
 }
 
@@ -54,6 +61,19 @@ fn run(arguments: Arguments) -> Result<(), String> {
                 let path = out.join(format!("{}.gds", circuit.name));
                 layout::gds::write(&layout::cells::draw(&circuit), &path)?;
                 println!("wrote {}", path.display());
+            }
+        }
+        Command::Check { design, gds } => {
+            let design = design::load(&design).map_err(|error| error.to_string())?;
+            let mut findings = Vec::new();
+            for circuit in netlist::cells(&design) {
+                let found = check::cell(&circuit, &gds);
+                println!("check {}: {}", circuit.name, if found.is_empty() { "pass" } else { "FAIL" });
+                findings.extend(found);
+            }
+            if !findings.is_empty() {
+                let lines: Vec<String> = findings.iter().map(|finding| finding.to_string()).collect();
+                return Err(format!("{} layout finding(s)\n{}", findings.len(), lines.join("\n")));
             }
         }
     }

@@ -1,14 +1,7 @@
+use leasizer::check::rings;
 use leasizer::layout::geometry::{Cell, Rect};
 use leasizer::layout::primitives::{self, Polarity};
 use leasizer::pdk;
-
-fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
-    let left = a.left.max(b.left);
-    let bottom = a.bottom.max(b.bottom);
-    let right = a.right.min(b.right);
-    let top = a.top.min(b.top);
-    (left < right && bottom < top).then(|| Rect::new(left, bottom, right, top))
-}
 
 fn min_gap(shapes: &[Rect]) -> f64 {
     let mut least = f64::INFINITY;
@@ -39,7 +32,7 @@ fn gate_length_equals_l() {
             .cell
             .on_layer(pdk::GATPOLY)
             .iter()
-            .filter_map(|poly| intersection(poly, &mos.activ))
+            .filter_map(|poly| poly.intersection(&mos.activ))
             .collect();
         assert_eq!(poly_over_activ.len(), 1);
         assert_eq!(poly_over_activ[0].width(), length);
@@ -140,20 +133,10 @@ fn tap_encloses_its_contacts() {
     assert!(well.on_layer(pdk::PSD).is_empty());
 }
 
-/// Every point along the ring's centre line lies on Activ and on Metal1.
+/// The ring closes around its centre on both Activ and Metal1.
 fn ring_is_closed(cell: &Cell, outer: &Rect) -> bool {
-    let half = primitives::RING_WIDTH / 2;
-    let line = outer.grow(-half);
-    let mut points = Vec::new();
-    for step in 0..=100 {
-        let x = line.left + (line.right - line.left) * step / 100;
-        let y = line.bottom + (line.top - line.bottom) * step / 100;
-        points.extend([(x, line.bottom), (x, line.top), (line.left, y), (line.right, y)]);
-    }
-    let covered = |layer, (x, y): (i32, i32)| {
-        cell.on_layer(layer).iter().any(|r| r.left <= x && x <= r.right && r.bottom <= y && y <= r.top)
-    };
-    points.into_iter().all(|point| covered(pdk::ACTIV, point) && covered(pdk::METAL1, point))
+    let (x, y) = outer.centre();
+    [pdk::ACTIV, pdk::METAL1].iter().all(|layer| rings::enclosing(&cell.on_layer(*layer), x, y).is_some())
 }
 
 #[test]

@@ -35,6 +35,8 @@ pub struct Device {
     /// Gate length, or the MIM side along y, in nm.
     pub length: i32,
     pub fingers: u32,
+    /// The layout must surround this device with a closed guard ring of its own tap type.
+    pub guard_ring: bool,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -71,6 +73,7 @@ pub fn tgate(design: &Design) -> Circuit {
                 width: sizes.nmos_width,
                 length: sizes.nmos_length,
                 fingers: 1,
+                guard_ring: true,
             },
             Device {
                 name: "pmos".into(),
@@ -79,6 +82,7 @@ pub fn tgate(design: &Design) -> Circuit {
                 width: sizes.pmos_width,
                 length: sizes.pmos_length,
                 fingers: 1,
+                guard_ring: true,
             },
         ],
     }
@@ -96,6 +100,7 @@ pub fn cunit(design: &Design) -> Circuit {
             width: design.cunit.width,
             length: design.cunit.length,
             fingers: 1,
+            guard_ring: false,
         }],
     }
 }

@@ -2,12 +2,12 @@
 
 leasizer sizes and draws a capacitive-sensor readout channel in IHP SG13G2 with the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the cap_cmim capacitor. The channel is a switched-capacitor charge amplifier with reset, 0.5 pF or 1 pF feedback, transmission-gate switches and a sample-and-hold, around a rail-to-rail class-AB op-amp. It reads coated MEMS cantilevers of 0.5 pF to 1 pF.
 
-leasizer is written in Rust. One circuit model drives both the SPICE netlists in cells/ and the layouts, which the tiler draws shape by shape from the SG13G2 Layout Rules into GDS (crate gds21). No kit PCell or cell is used.
+leasizer is written in Rust. One circuit model drives both the SPICE netlists in cells/ and the layouts, which the tiler draws shape by shape from the SG13G2 Layout Rules into GDS (crate gds21). No kit PCell or cell is used. `leasizer check` reads the GDS back and fails, naming the device, when a device that the circuit marks for a guard ring is not inside a closed, contacted ring of its own tap type. docs/cells.md describes the cells drawn so far.
 
 ## Use
 
     make          # netlists into cells/ and layouts into build/gds/, from design/channel.toml
-    make test     # the Rust tests
+    make test     # the Rust tests, then leasizer's own layout checks on the built GDS
 
 Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off.
 
