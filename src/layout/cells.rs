@@ -57,7 +57,7 @@ pub fn tgate(circuit: &Circuit) -> Cell {
     cell.add(pdk::NWELL, well);
 
     // a and b: Metal2 from each NMOS column straight up to the PMOS column
-    let mut port_x = Vec::new();
+    let mut pins = Vec::new();
     for (index, nmos_column) in nmos.columns.iter().enumerate() {
         let pmos_column = pmos.columns[index].mirror_y().translate(0, lift);
         let (x, y_low) = nmos_column.centre();
@@ -65,12 +65,12 @@ pub fn tgate(circuit: &Circuit) -> Cell {
         primitives::via_stack(&mut cell, x, y_low, 0, 1);
         primitives::via_stack(&mut cell, x, y_high, 0, 1);
         cell.add(pdk::METAL2, Rect::new(x - WIRE / 2, y_low, x + WIRE / 2, y_high));
-        port_x.push((x, (nmos_ring.top + well.bottom) / 2));
+        pins.push((x, (nmos_ring.top + well.bottom) / 2));
     }
     let source = net(nmos_device, 2);
     let drain = net(nmos_device, 0);
-    pin(&mut cell, pdk::METAL2, &source, port_x[0].0, port_x[0].1, WIRE);
-    pin(&mut cell, pdk::METAL2, &drain, port_x[1].0, port_x[1].1, WIRE);
+    pin(&mut cell, pdk::METAL2, &source, pins[0].0, pins[0].1, WIRE);
+    pin(&mut cell, pdk::METAL2, &drain, pins[1].0, pins[1].1, WIRE);
 
     // gates leave through the rings on Metal2
     let (x, y) = nmos.gate_metal.centre();
