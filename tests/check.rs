@@ -19,13 +19,14 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-/// Tap Activ rectangles outside the NWell that no poly crosses: the NMOS ring's sides.
-fn nmos_ring_sides(cell: &Cell) -> Vec<Rect> {
+/// Tap Activ rectangles that no poly crosses, inside the NWell (the PMOS ring's sides) or
+/// outside it (the NMOS ring's sides).
+fn ring_sides(cell: &Cell, inside_well: bool) -> Vec<Rect> {
     let well = cell.on_layer(pdk::NWELL)[0];
     let poly = cell.on_layer(pdk::GATPOLY);
     cell.on_layer(pdk::ACTIV)
         .into_iter()
-        .filter(|activ| !activ.overlaps(&well) && !poly.iter().any(|p| p.overlaps(activ)))
+        .filter(|activ| activ.overlaps(&well) == inside_well && !poly.iter().any(|p| p.overlaps(activ)))
         .collect()
 }
 
@@ -39,6 +40,15 @@ fn messages(circuit: &Circuit, cell: &Cell) -> Vec<String> {
     rings::check(circuit, cell).into_iter().map(|finding| finding.to_string()).collect()
 }
 
+/// The one finding the check must give, holding every one of the words.
+fn only_finding(circuit: &Circuit, cell: &Cell, words: &[&str]) {
+    let found = messages(circuit, cell);
+    assert_eq!(found.len(), 1, "{found:?}");
+    for word in words {
+        assert!(found[0].contains(word), "'{}' does not say '{word}'", found[0]);
+    }
+}
+
 #[test]
 fn drawn_tgate_passes() {
     let (circuit, cell) = tgate();
@@ -48,55 +58,45 @@ fn drawn_tgate_passes() {
 #[test]
 fn opened_ring_fails_naming_the_device() {
     let (circuit, mut cell) = tgate();
-    let sides = nmos_ring_sides(&cell);
+    let sides = ring_sides(&cell, false);
     assert_eq!(sides.len(), 4);
     let left = *sides.iter().min_by_key(|side| side.left).unwrap();
     remove(&mut cell, pdk::ACTIV, left);
-    let found = messages(&circuit, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].starts_with("tgate: device nmos (sg13_hv_nmos"), "{}", found[0]);
-    assert!(found[0].contains("has no closed p+ substrate ring"), "{}", found[0]);
+    only_finding(&circuit, &cell, &["tgate: device nmos (sg13_hv_nmos", "has no closed p+ substrate ring"]);
+    assert!(messages(&circuit, &cell)[0].starts_with("tgate: device nmos (sg13_hv_nmos"));
 }
 
 #[test]
 fn ring_of_the_wrong_type_fails() {
     let (circuit, mut cell) = tgate();
     // without its pSD the NMOS ring is n+ Activ, which guards nothing here
-    let sides = nmos_ring_sides(&cell);
+    let sides = ring_sides(&cell, false);
     let well = cell.on_layer(pdk::NWELL)[0];
     for implant in cell.on_layer(pdk::PSD) {
         if !implant.overlaps(&well) && sides.iter().any(|side| implant.contains(side)) {
             remove(&mut cell, pdk::PSD, implant);
         }
     }
-    let found = messages(&circuit, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("device nmos") && found[0].contains("no closed"), "{}", found[0]);
+    only_finding(&circuit, &cell, &["device nmos", "no closed"]);
 }
 
 #[test]
 fn dropped_well_ring_fails() {
     let (circuit, mut cell) = tgate();
-    let well = cell.on_layer(pdk::NWELL)[0];
-    let poly = cell.on_layer(pdk::GATPOLY);
-    for activ in cell.on_layer(pdk::ACTIV) {
-        if activ.overlaps(&well) && !poly.iter().any(|p| p.overlaps(&activ)) {
-            remove(&mut cell, pdk::ACTIV, activ);
-        }
+    let sides = ring_sides(&cell, true);
+    assert_eq!(sides.len(), 4);
+    for side in sides {
+        remove(&mut cell, pdk::ACTIV, side);
     }
-    let found = messages(&circuit, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("device pmos") && found[0].contains("n+ ring in the NWell"), "{}", found[0]);
+    only_finding(&circuit, &cell, &["device pmos", "n+ ring in the NWell"]);
 }
 
 #[test]
 fn ring_without_contacts_fails() {
     let (circuit, mut cell) = tgate();
-    let sides = nmos_ring_sides(&cell);
+    let sides = ring_sides(&cell, false);
     cell.shapes.retain(|shape| !(shape.layer == pdk::CONT && sides.iter().any(|side| side.contains(&shape.rect))));
-    let found = messages(&circuit, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("has no contact"), "{}", found[0]);
+    only_finding(&circuit, &cell, &["has no contact"]);
 }
 
 #[test]
@@ -104,9 +104,7 @@ fn missing_device_fails() {
     let (circuit, mut cell) = tgate();
     let well = cell.on_layer(pdk::NWELL)[0];
     cell.shapes.retain(|shape| !(shape.layer == pdk::GATPOLY && !shape.rect.overlaps(&well)));
-    let found = messages(&circuit, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("device nmos") && found[0].contains("has 0 of its 1 gates"), "{}", found[0]);
+    only_finding(&circuit, &cell, &["device nmos", "has 0 of its 1 gates"]);
 }
 
 #[test]

@@ -30,6 +30,10 @@ pub fn tgate(circuit: &Circuit) -> Cell {
     assert_eq!(nmos_device.kind, DeviceKind::Nmos);
     assert_eq!(pmos_device.kind, DeviceKind::Pmos);
     assert!(nmos_device.fingers == 1 && pmos_device.fingers == 1, "the tgate tile draws one finger per device");
+    assert!(
+        nmos_device.guard_ring && pmos_device.guard_ring,
+        "the tgate tile rings both devices, and its rings are their body ties"
+    );
     let net = |device: &crate::netlist::Device, index: usize| device.terminals[index].clone();
     assert!(
         net(nmos_device, 0) == net(pmos_device, 0) && net(nmos_device, 2) == net(pmos_device, 2),
