@@ -32,13 +32,13 @@ tables-reduced: $(LEASIZER)
 test-tables: tables-reduced
 	cp build/tables_reduced/*.tbl build/tables_reduced/triode.txt tests/cases/tables/
 
-# op-amp sizes from the design targets and the tables
+# op-amp and switch sizes from the design targets and the tables
 size: tables
-	$(LEASIZER) size --design $(DESIGN) --tables build/tables --out design/sizes.toml
+	$(LEASIZER) size --design $(DESIGN) --limits $(LIMITS) --tables build/tables --out design/sizes.toml
 
 # the sizes built afresh, for the rebuilt check against the committed ones
 sizes-built: tables
-	$(LEASIZER) size --design $(DESIGN) --tables build/tables --out build/sizes.toml
+	$(LEASIZER) size --design $(DESIGN) --limits $(LIMITS) --tables build/tables --out build/sizes.toml
 
 # gm/ID plots of docs/gmid.md, at tt
 plots: tables
@@ -49,7 +49,7 @@ plots: tables
 # built views only, for the rebuilt check against the committed netlists
 views: $(LEASIZER)
 	$(LEASIZER) netlist --design $(DESIGN) --sizes design/sizes.toml --out build/cells
-	$(LEASIZER) tile --design $(DESIGN) --out build/gds
+	$(LEASIZER) tile --design $(DESIGN) --sizes design/sizes.toml --out build/gds
 
 netlist: views
 	cp build/cells/*.spice cells/
@@ -59,7 +59,7 @@ gds: views
 # Rust tests, then the own layout checks on the built GDS
 test: views
 	$(CARGO) test --release --locked
-	$(LEASIZER) check --design $(DESIGN) --gds build/gds
+	$(LEASIZER) check --design $(DESIGN) --sizes design/sizes.toml --gds build/gds
 
 signoff: views tables-reduced sizes-built
 	signoff run signoff/channel.toml

@@ -24,12 +24,16 @@ impl std::error::Error for DesignError {}
 #[serde(deny_unknown_fields)]
 struct DesignFile {
     kit: String,
-    tgate: TgateFile,
+    tgate: Option<TgateFile>,
     cunit: CunitFile,
     // the op-amp's sizing targets, which the sizing module reads
     #[serde(default)]
     #[allow(dead_code)]
     opamp: Option<toml::Table>,
+    // the switches' sizing targets, likewise
+    #[serde(default)]
+    #[allow(dead_code)]
+    switches: Option<toml::Table>,
 }
 
 #[derive(Deserialize)]
@@ -68,7 +72,8 @@ pub struct Cunit {
 pub struct Design {
     /// The file it was read from, as given, for generator lines.
     pub source: String,
-    pub tgate: Tgate,
+    /// A plain transmission gate, drawn where the design file gives one.
+    pub tgate: Option<Tgate>,
     pub cunit: Cunit,
 }
 
@@ -99,11 +104,14 @@ pub fn parse(text: &str, source: &str) -> Result<Design, DesignError> {
         )));
     }
 
-    let tgate = Tgate {
-        nmos_width: width(file.tgate.nmos_width_um, "tgate.nmos_width_um", source)?,
-        nmos_length: length(file.tgate.nmos_length_um, pdk::GAT_A3, "tgate.nmos_length_um", source)?,
-        pmos_width: width(file.tgate.pmos_width_um, "tgate.pmos_width_um", source)?,
-        pmos_length: length(file.tgate.pmos_length_um, pdk::GAT_A4, "tgate.pmos_length_um", source)?,
+    let tgate = match &file.tgate {
+        Some(tgate) => Some(Tgate {
+            nmos_width: width(tgate.nmos_width_um, "tgate.nmos_width_um", source)?,
+            nmos_length: length(tgate.nmos_length_um, pdk::GAT_A3, "tgate.nmos_length_um", source)?,
+            pmos_width: width(tgate.pmos_width_um, "tgate.pmos_width_um", source)?,
+            pmos_length: length(tgate.pmos_length_um, pdk::GAT_A4, "tgate.pmos_length_um", source)?,
+        }),
+        None => None,
     };
 
     let cunit = Cunit {

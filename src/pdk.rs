@@ -133,3 +133,22 @@ pub const MIM_G: i64 = 5_625_000_000; // MIM.g max area per device, nm2
 
 /// TopMetal1 is kept inside the MIM by the MIM.e distance.
 pub const TOP_PLATE_INSET: i32 = MIM_E;
+
+// rhigh, the unsalicided high-resistance poly resistor (section 6.4 and the kit's model)
+pub const RHIGH: &str = "rhigh";
+pub const RHI_A: i32 = 500; // Rhi.a min GatPoly width
+pub const RHI_C: i32 = 180; // Rhi.c pSD and nSD enclosure of GatPoly
+pub const RHI_D: i32 = 200; // Rhi.d SalBlock space to Cont, min and max
+pub const RHI_E: i32 = 180; // Rhi.e EXTBlock enclosure of GatPoly
+pub const RHI_F: i32 = 500; // Rhi.f min SalBlock length
+/// Sheet resistance in ohms per square at the res_typ, res_bcs and res_wcs sections, 27 C.
+pub const RHIGH_SHEET_TYP: f64 = 1360.0;
+pub const RHIGH_SHEET_BCS: f64 = 1020.0;
+pub const RHIGH_SHEET_WCS: f64 = 1700.0;
+/// Temperature coefficients about 27 C, per K and per K^2.
+pub const RHIGH_TC1: f64 = -2300e-6;
+pub const RHIGH_TC2: f64 = 2.1e-6;
+/// The model's width is the drawn width less this, in nm.
+pub const RHIGH_WIDTH_LOSS: i32 = 40;
+/// Head resistance at each end, ohm metres over the width.
+pub const RHIGH_HEAD_OHM_M: f64 = 80e-6;

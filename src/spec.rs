@@ -10,12 +10,26 @@ pub struct Corner {
     pub name: String,
     pub process: String,
     pub temp: f64,
+    /// The resistor and MIM sections of the kit: typ, bcs or wcs.
+    pub res: String,
+    pub cap: String,
 }
 
 impl Corner {
     /// The section of the kit's cornerMOShv.lib for this process.
     pub fn mos_section(&self) -> String {
         format!("mos_{}", self.process)
+    }
+
+    /// The library lines and temperature of a deck at this corner.
+    pub fn header(&self) -> String {
+        format!(
+            ".lib cornerMOShv.lib {}\n.lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}\n.temp {}\n",
+            self.mos_section(),
+            self.res,
+            self.cap,
+            self.temp
+        )
     }
 }
 
@@ -31,9 +45,12 @@ struct CornerEntry {
     name: String,
     process: String,
     temp: f64,
+    res: String,
+    cap: String,
 }
 
 const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+const SECTIONS: [&str; 3] = ["typ", "bcs", "wcs"];
 
 pub fn corners(path: &Path) -> Result<Vec<Corner>, String> {
     let text = std::fs::read_to_string(path)
@@ -58,13 +75,22 @@ pub fn parse_corners(text: &str, source: &str) -> Result<Vec<Corner>, String> {
                 PROCESSES.join(" ")
             ));
         }
+        for (kind, section) in [("res", &entry.res), ("cap", &entry.cap)] {
+            if !SECTIONS.contains(&section.as_str()) {
+                return Err(format!(
+                    "limits file {source}: corner {} has {kind} '{section}', not one of {}",
+                    entry.name,
+                    SECTIONS.join(" ")
+                ));
+            }
+        }
         if !(-55.0..=150.0).contains(&entry.temp) {
             return Err(format!("limits file {source}: corner {} has temp {} C", entry.name, entry.temp));
         }
         if corners.iter().any(|corner| corner.name == entry.name) {
             return Err(format!("limits file {source} names corner {} twice", entry.name));
         }
-        corners.push(Corner { name: entry.name, process: entry.process, temp: entry.temp });
+        corners.push(Corner { name: entry.name, process: entry.process, temp: entry.temp, res: entry.res, cap: entry.cap });
     }
     Ok(corners)
 }

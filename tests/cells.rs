@@ -2,12 +2,14 @@ use std::path::{Path, PathBuf};
 
 use leasizer::layout::geometry::{Cell, Rect};
 use leasizer::layout::{cells, gds};
-use leasizer::{design, netlist, pdk};
+use leasizer::{design, netlist, pdk, sizing};
 
 fn default_cells() -> Vec<(netlist::Circuit, Cell)> {
     let design = design::load(Path::new("design/channel.toml")).unwrap();
+    let sizes = sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
     netlist::cells(&design)
         .into_iter()
+        .chain(netlist::switches(&sizes))
         .map(|circuit| {
             let cell = cells::draw(&circuit);
             (circuit, cell)
@@ -46,7 +48,7 @@ fn every_port_is_one_label_on_covered_metal() {
 
 #[test]
 fn tgate_wells_and_oxide_meet_their_rules() {
-    let (_, cell) = default_cells().into_iter().find(|(circuit, _)| circuit.name == "tgate").unwrap();
+    let (_, cell) = default_cells().into_iter().find(|(circuit, _)| circuit.name == "feedback_switch").unwrap();
     let wells = cell.on_layer(pdk::NWELL);
     assert_eq!(wells.len(), 1);
     let well = wells[0];

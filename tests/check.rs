@@ -7,7 +7,7 @@ use leasizer::netlist::{self, Circuit};
 use leasizer::{design, pdk};
 
 fn tgate() -> (Circuit, Cell) {
-    let design = design::load(Path::new("design/channel.toml")).unwrap();
+    let design = design::load(Path::new("tests/cases/design.toml")).unwrap();
     let circuit = netlist::tgate(&design);
     let cell = cells::draw(&circuit);
     (circuit, cell)

@@ -35,17 +35,20 @@ fn refused(text: &str, words: &str) {
 #[test]
 fn reads_the_test_design() {
     let design = design::load(Path::new("tests/cases/design.toml")).unwrap();
-    assert_eq!(design.tgate.nmos_width, 2500);
-    assert_eq!(design.tgate.nmos_length, 600);
-    assert_eq!(design.tgate.pmos_width, 5000);
-    assert_eq!(design.tgate.pmos_length, 400);
+    let tgate = design.tgate.as_ref().unwrap();
+    assert_eq!(tgate.nmos_width, 2500);
+    assert_eq!(tgate.nmos_length, 600);
+    assert_eq!(tgate.pmos_width, 5000);
+    assert_eq!(tgate.pmos_length, 400);
     assert_eq!((design.cunit.width, design.cunit.length), (9000, 12500));
 }
 
 #[test]
 fn reads_the_default_design() {
+    // the channel's switches are sized into design/sizes.toml, so the default design draws no plain gate
     let design = design::load(Path::new("design/channel.toml")).unwrap();
-    assert_eq!((design.tgate.nmos_length, design.tgate.pmos_length), (450, 400));
+    assert!(design.tgate.is_none());
+    assert_eq!((design.cunit.width, design.cunit.length), (9000, 9000));
 }
 
 #[test]

@@ -409,6 +409,9 @@ fn reads_the_corners_of_the_specification() {
     assert_eq!(names, ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf_hot", "sf_cold", "fs_hot", "fs_cold"]);
     let sf_cold = &corners[6];
     assert_eq!((sf_cold.mos_section().as_str(), sf_cold.temp), ("mos_sf", -40.0));
+    let ff_hot = &corners[3];
+    assert_eq!((ff_hot.res.as_str(), ff_hot.cap.as_str()), ("bcs", "bcs"));
+    assert!(ff_hot.header().contains(".lib cornerRES.lib res_bcs\n"), "{}", ff_hot.header());
 }
 
 #[test]
@@ -423,9 +426,17 @@ fn garbled_or_empty_limits_fail() {
 
 #[test]
 fn corner_of_an_unknown_process_fails() {
-    let error = spec::parse_corners("[[corner]]\nname = 'odd'\nprocess = 'nokit'\ntemp = 27\n", "case").unwrap_err();
+    let sections = "res = 'typ'\ncap = 'typ'\n";
+    let error =
+        spec::parse_corners(&format!("[[corner]]\nname = 'odd'\nprocess = 'nokit'\ntemp = 27\n{sections}"), "case")
+            .unwrap_err();
     assert!(error.contains("process 'nokit'"), "{error}");
-    let twice = "[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\n".repeat(2);
+    let error = spec::parse_corners("[[corner]]\nname = 'odd'\nprocess = 'tt'\ntemp = 27\nres = 'nokit'\ncap = 'typ'\n", "case")
+        .unwrap_err();
+    assert!(error.contains("res 'nokit'"), "{error}");
+    let error = spec::parse_corners("[[corner]]\nname = 'odd'\nprocess = 'tt'\ntemp = 27\n", "case").unwrap_err();
+    assert!(error.contains("is not valid"), "{error}");
+    let twice = format!("[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\n{sections}").repeat(2);
     assert!(spec::parse_corners(&twice, "case").unwrap_err().contains("twice"));
 }
 

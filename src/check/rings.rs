@@ -45,7 +45,7 @@ fn taps(layout: &Cell, kind: DeviceKind) -> Vec<Rect> {
             match kind {
                 DeviceKind::Nmos => p_type && !well,
                 DeviceKind::Pmos => well && !p_type,
-                DeviceKind::Mim => false,
+                DeviceKind::Mim | DeviceKind::Rhigh => false,
             }
         })
         .collect()
@@ -128,8 +128,8 @@ pub fn check(circuit: &Circuit, layout: &Cell) -> Vec<Finding> {
         let ring_name = match device.kind {
             DeviceKind::Nmos => "p+ substrate ring",
             DeviceKind::Pmos => "n+ ring in the NWell",
-            DeviceKind::Mim => {
-                report(format!("{} is marked for a guard ring, which a MIM does not take", describe(device)));
+            DeviceKind::Mim | DeviceKind::Rhigh => {
+                report(format!("{} is marked for a guard ring, which only a MOS takes", describe(device)));
                 continue;
             }
         };

@@ -294,3 +294,61 @@ impl Table {
         })
     }
 }
+
+impl Table {
+    /// The VSB of the triode curves at a stored length, rising.
+    fn triode_vsbs(&self, length_um: f64) -> Vec<f64> {
+        let mut values: Vec<f64> = self
+            .curves
+            .iter()
+            .filter(|curve| curve.has_length(length_um) && (curve.vds - TRIODE_VDS).abs() < SAME)
+            .map(|curve| curve.vsb)
+            .collect();
+        values.sort_by(f64::total_cmp);
+        values.dedup_by(|a, b| (*a - *b).abs() < SAME);
+        values
+    }
+
+    /// The on-resistance law at a length and a VSB in the swept ranges, interpolated
+    /// linearly in VSB between the stored curves (a switch's source follows its level).
+    pub fn triode_at_vsb(&self, length_um: f64, vsb: f64) -> Result<Triode, String> {
+        let (lower, _, _) = self.length_bracket(length_um)?;
+        let stored = self.triode_vsbs(lower);
+        let (below, above, t) = bracket(&stored, vsb, SAME).ok_or_else(|| {
+            format!("{}: VSB {vsb} V is outside the swept {:?} V of the triode curves", self.label(), stored)
+        })?;
+        let low = self.triode(length_um, stored[below])?;
+        let high = self.triode(length_um, stored[above])?;
+        Ok(Triode {
+            mu_cox: lerp(low.mu_cox, high.mu_cox, t),
+            vt: lerp(low.vt, high.vt, t),
+            vgs_min: lerp(low.vgs_min, high.vgs_min, t),
+            worst: low.worst.max(high.worst),
+        })
+    }
+
+    /// The table device's drain current on the triode curve (VDS = 0.1 V) at a
+    /// length, VSB and VGS, interpolated in L and VSB; zero below the swept VGS.
+    pub fn triode_current(&self, length_um: f64, vsb: f64, vgs: f64) -> Result<f64, String> {
+        let (lower, upper, t) = self.length_bracket(length_um)?;
+        let stored = self.triode_vsbs(lower);
+        let (below, above, s) = bracket(&stored, vsb, SAME).ok_or_else(|| {
+            format!("{}: VSB {vsb} V is outside the swept {:?} V of the triode curves", self.label(), stored)
+        })?;
+        let at = |length: f64, vsb: f64| -> Result<f64, String> {
+            let curve = self.stored_curve(length, TRIODE_VDS, vsb)?;
+            if vgs < curve.rows[0].vgs {
+                return Ok(0.0);
+            }
+            Ok(curve.at(Bias::Vgs(vgs), self.width_um).map_err(|error| format!("{}: {error}", self.label()))?.id_w * self.width_um)
+        };
+        let current = |vsb: f64| -> Result<f64, String> { Ok(lerp(at(lower, vsb)?, at(upper, vsb)?, t)) };
+        Ok(lerp(current(stored[below])?, current(stored[above])?, s))
+    }
+
+    /// The highest VSB of the triode curves at the shortest stored length.
+    pub fn triode_vsb_top(&self) -> Option<f64> {
+        let lengths = self.lengths();
+        self.triode_vsbs(*lengths.first()?).last().copied()
+    }
+}

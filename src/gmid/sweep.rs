@@ -284,6 +284,34 @@ pub fn run_deck(folder: &Path, deck: &str, output: &str, ngspice: &str) -> Resul
         .map_err(|error| format!("ngspice in {} wrote no {output}: {error}", folder.display()))
 }
 
+/// Runs one job after another on each of `threads` threads, and gives each job's
+/// result in job order. A job whose thread ended early reports that it did not finish.
+pub fn run_all<J: Sync, R: Send + Clone>(
+    jobs: &[J],
+    threads: usize,
+    run: impl Fn(&J) -> Result<R, String> + Sync,
+) -> Vec<Result<R, String>> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<R, String>>>> = Mutex::new(vec![None; jobs.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..threads.clamp(1, jobs.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                let result = run(job);
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .enumerate()
+        .map(|(index, result)| result.unwrap_or_else(|| Err(format!("job {index} did not finish"))))
+        .collect()
+}
+
 /// Every device at every corner given, one table each, in device then corner order.
 pub fn build(corners: &[Corner], plan: &Plan, runs: &Path, threads: usize) -> Result<Vec<Table>, String> {
     let mut jobs = Vec::new();
@@ -296,27 +324,15 @@ pub fn build(corners: &[Corner], plan: &Plan, runs: &Path, threads: usize) -> Re
         }
     }
 
-    // the runs share the cores, one ngspice process each
     let program = ngspice();
-    let next = AtomicUsize::new(0);
-    type Outcome = Option<Result<Vec<Curve>, String>>;
-    let results: Mutex<Vec<Outcome>> = Mutex::new(vec![None; jobs.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..threads.clamp(1, jobs.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let source = job.folder.join("sweep.txt").display().to_string();
-                let result = run_deck(&job.folder, &deck(job, plan), "sweep.txt", &program)
-                    .and_then(|text| parse_output(&text, job, plan, &source));
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
+    let results = run_all(&jobs, threads, |job| {
+        let source = job.folder.join("sweep.txt").display().to_string();
+        run_deck(&job.folder, &deck(job, plan), "sweep.txt", &program).and_then(|text| parse_output(&text, job, plan, &source))
     });
 
     let mut tables: Vec<Table> = Vec::new();
-    for (job, result) in jobs.iter().zip(results.into_inner().unwrap()) {
-        let curves = result.unwrap_or_else(|| Err(format!("the run in {} did not finish", job.folder.display())))?;
+    for (job, result) in jobs.iter().zip(results) {
+        let curves = result?;
         let table = match tables.iter_mut().find(|table| table.device == job.device.name && table.corner == job.corner.name) {
             Some(table) => table,
             None => {

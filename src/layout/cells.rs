@@ -120,6 +120,7 @@ pub fn draw(circuit: &Circuit) -> Cell {
     match circuit.name.as_str() {
         "tgate" => tgate(circuit),
         "cunit" => cunit(circuit),
+        name if name.ends_with("_switch") && circuit.devices.len() == 2 => tgate(circuit),
         other => panic!("leasizer draws no cell named {other}"),
     }
 }

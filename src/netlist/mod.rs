@@ -6,12 +6,16 @@ pub mod spice;
 
 use crate::design::Design;
 use crate::pdk;
+use crate::sizing::switches::{Gate, Switch};
+use crate::sizing::Sizes;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum DeviceKind {
     Nmos,
     Pmos,
     Mim,
+    /// One straight rhigh segment: terminals are its two ends and the substrate.
+    Rhigh,
 }
 
 impl DeviceKind {
@@ -20,19 +24,21 @@ impl DeviceKind {
             DeviceKind::Nmos => pdk::HV_NMOS,
             DeviceKind::Pmos => pdk::HV_PMOS,
             DeviceKind::Mim => pdk::MIM_CAP,
+            DeviceKind::Rhigh => pdk::RHIGH,
         }
     }
 }
 
-/// A kit device. MOS terminals are drain, gate, source, body; a MIM's are top plate, bottom plate.
+/// A kit device. MOS terminals are drain, gate, source, body; a MIM's are top plate, bottom
+/// plate; a resistor's are its two ends and the substrate.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
     pub kind: DeviceKind,
     pub terminals: Vec<String>,
-    /// Total gate width, or the MIM side along x, in nm.
+    /// Total gate width, the MIM side along x or the resistor's width, in nm.
     pub width: i32,
-    /// Gate length, or the MIM side along y, in nm.
+    /// Gate length, the MIM side along y or the resistor's body length, in nm.
     pub length: i32,
     pub fingers: u32,
     /// The layout must surround this device with a closed guard ring of its own tap type.
@@ -61,31 +67,61 @@ fn terminals(nets: &[&str]) -> Vec<String> {
 
 /// Transmission gate between a and b: the NMOS conducts with en high, the PMOS with en_b low.
 pub fn tgate(design: &Design) -> Circuit {
-    let sizes = &design.tgate;
-    Circuit {
-        name: "tgate".into(),
-        ports: terminals(&["a", "b", "en", "en_b", "vdd", "vss"]),
-        devices: vec![
-            Device {
-                name: "nmos".into(),
-                kind: DeviceKind::Nmos,
-                terminals: terminals(&["b", "en", "a", "vss"]),
-                width: sizes.nmos_width,
-                length: sizes.nmos_length,
+    let sizes = design.tgate.as_ref().expect("the design file has no [tgate]");
+    let gate = Gate {
+        nmos_width: sizes.nmos_width,
+        nmos_length: sizes.nmos_length,
+        pmos_width: sizes.pmos_width,
+        pmos_length: sizes.pmos_length,
+    };
+    switch("tgate", &Switch { gate, resistor: None })
+}
+
+/// A switch between a and b: the gate from a, then its rhigh segments in series to b
+/// where it has a resistor. The NMOS conducts with en high, the PMOS with en_b low.
+pub fn switch(name: &str, switch: &Switch) -> Circuit {
+    let gate_end = if switch.resistor.is_some() { "mid" } else { "b" };
+    let mut devices = vec![
+        Device {
+            name: "nmos".into(),
+            kind: DeviceKind::Nmos,
+            terminals: terminals(&[gate_end, "en", "a", "vss"]),
+            width: switch.gate.nmos_width,
+            length: switch.gate.nmos_length,
+            fingers: 1,
+            guard_ring: true,
+        },
+        Device {
+            name: "pmos".into(),
+            kind: DeviceKind::Pmos,
+            terminals: terminals(&[gate_end, "en_b", "a", "vdd"]),
+            width: switch.gate.pmos_width,
+            length: switch.gate.pmos_length,
+            fingers: 1,
+            guard_ring: true,
+        },
+    ];
+    if let Some(resistor) = &switch.resistor {
+        for index in 1..=resistor.segments {
+            let from = if index == 1 { "mid".to_string() } else { format!("r{}", index - 1) };
+            let to = if index == resistor.segments { "b".to_string() } else { format!("r{index}") };
+            devices.push(Device {
+                name: format!("r{index}"),
+                kind: DeviceKind::Rhigh,
+                terminals: vec![from, to, "vss".into()],
+                width: resistor.width,
+                length: resistor.segment_length,
                 fingers: 1,
-                guard_ring: true,
-            },
-            Device {
-                name: "pmos".into(),
-                kind: DeviceKind::Pmos,
-                terminals: terminals(&["b", "en_b", "a", "vdd"]),
-                width: sizes.pmos_width,
-                length: sizes.pmos_length,
-                fingers: 1,
-                guard_ring: true,
-            },
-        ],
+                guard_ring: false,
+            });
+        }
     }
+    Circuit { name: name.into(), ports: terminals(&["a", "b", "en", "en_b", "vdd", "vss"]), devices }
+}
+
+/// The channel's switch cells from the sizes, one per distinct switch.
+pub fn switches(sizes: &Sizes) -> Vec<Circuit> {
+    sizes.switches.iter().map(|(name, sized)| switch(&format!("{name}_switch"), sized)).collect()
 }
 
 /// One MIM unit, top plate first.
@@ -105,9 +141,14 @@ pub fn cunit(design: &Design) -> Circuit {
     }
 }
 
-/// Every cell that leasizer writes, in the order they are written.
+/// The cells of the design file, in the order they are written.
 pub fn cells(design: &Design) -> Vec<Circuit> {
-    vec![tgate(design), cunit(design)]
+    let mut circuits = Vec::new();
+    if design.tgate.is_some() {
+        circuits.push(tgate(design));
+    }
+    circuits.push(cunit(design));
+    circuits
 }
 
 /// Nets of each op-amp MOS device: drain, gate, source, body.

@@ -25,6 +25,7 @@ pub fn write(circuit: &Circuit, generator: &str) -> String {
                 device.fingers
             ),
             DeviceKind::Mim => format!("w={} l={} m=1", micrometres(device.width), micrometres(device.length)),
+            DeviceKind::Rhigh => format!("w={} l={} b=0 m=1", micrometres(device.width), micrometres(device.length)),
         };
         text.push_str(&format!(
             "X{} {} {} {}\n",

@@ -5,6 +5,9 @@
 //! Miller capacitors are sized for the GBW target from the lower input-pair gm
 //! at the GBW corner.
 
+pub mod reset;
+pub mod switches;
+
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -91,6 +94,8 @@ pub struct Sizes {
     pub devices: BTreeMap<String, DeviceSize>,
     /// Side of each square Miller capacitor, nm.
     pub miller_side: i32,
+    /// Each switch by its name in the design file.
+    pub switches: BTreeMap<String, switches::Switch>,
 }
 
 /// The widest finger; the kit's hv models hold up to 10 um.
@@ -185,7 +190,7 @@ pub fn size(targets: &Targets, tables: &Path) -> Result<Sizes, String> {
         return Err("the [opamp] targets name no input_pair".into());
     }
     let each = gm_least / (2.0 * std::f64::consts::PI * targets.gbw_hz) / 2.0;
-    Ok(Sizes { devices, miller_side: mim_side(each) })
+    Ok(Sizes { devices, miller_side: mim_side(each), switches: BTreeMap::new() })
 }
 
 fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
@@ -217,6 +222,26 @@ impl Sizes {
                 device.fingers
             );
         }
+        for (name, switch) in &self.switches {
+            let gate = &switch.gate;
+            let _ = write!(
+                text,
+                "\n[switches.{name}]\nnmos_w_um = {}\nnmos_l_um = {}\npmos_w_um = {}\npmos_l_um = {}\n",
+                um(gate.nmos_width),
+                um(gate.nmos_length),
+                um(gate.pmos_width),
+                um(gate.pmos_length)
+            );
+            if let Some(resistor) = &switch.resistor {
+                let _ = writeln!(
+                    text,
+                    "resistor_w_um = {}\nsegment_l_um = {}\nsegments = {}",
+                    um(resistor.width),
+                    um(resistor.segment_length),
+                    resistor.segments
+                );
+            }
+        }
         text
     }
 
@@ -231,6 +256,19 @@ impl Sizes {
         #[serde(deny_unknown_fields)]
         struct File {
             opamp: OpampFile,
+            #[serde(default)]
+            switches: BTreeMap<String, SwitchFile>,
+        }
+        #[derive(Deserialize)]
+        #[serde(deny_unknown_fields)]
+        struct SwitchFile {
+            nmos_w_um: f64,
+            nmos_l_um: f64,
+            pmos_w_um: f64,
+            pmos_l_um: f64,
+            resistor_w_um: Option<f64>,
+            segment_l_um: Option<f64>,
+            segments: Option<u32>,
         }
         #[derive(Deserialize)]
         #[serde(deny_unknown_fields)]
@@ -255,7 +293,27 @@ impl Sizes {
             }
             devices.insert(name, DeviceSize { kind: device.kind, width: nm(device.w_um), length: nm(device.l_um), fingers: device.ng });
         }
-        Ok(Sizes { devices, miller_side: nm(file.opamp.miller_side_um) })
+        let mut switches = BTreeMap::new();
+        for (name, switch) in file.switches {
+            let gate = switches::Gate {
+                nmos_width: nm(switch.nmos_w_um),
+                nmos_length: nm(switch.nmos_l_um),
+                pmos_width: nm(switch.pmos_w_um),
+                pmos_length: nm(switch.pmos_l_um),
+            };
+            if gate.nmos_width <= 0 || gate.nmos_length <= 0 || gate.pmos_width <= 0 || gate.pmos_length <= 0 {
+                return Err(format!("sizes {source}: switch {name} has a gate without width or length"));
+            }
+            let resistor = match (switch.resistor_w_um, switch.segment_l_um, switch.segments) {
+                (None, None, None) => None,
+                (Some(width), Some(length), Some(segments)) if width > 0.0 && length > 0.0 && segments > 0 => {
+                    Some(switches::Resistor { width: nm(width), segment_length: nm(length), segments })
+                }
+                _ => return Err(format!("sizes {source}: switch {name} has part of a resistor")),
+            };
+            switches.insert(name, switches::Switch { gate, resistor });
+        }
+        Ok(Sizes { devices, miller_side: nm(file.opamp.miller_side_um), switches })
     }
 }
 
