@@ -13,7 +13,7 @@ LEASIZER = target/release/leasizer
 # the reduced sweep behind the unit tests' tables in tests/cases/tables
 REDUCED = --corner tt --length 1 --length 1.5 --vds 0.1 --vds 0.8 --vsb 0 --vsb 1
 
-.PHONY: all tables tables-reduced test-tables plots size sizes-built views netlist gds test signoff clean
+.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window views netlist gds test signoff clean
 
 # tables, op-amp sizes (committed to design/), netlists (committed to cells/) and layouts
 all: tables size netlist gds
@@ -40,6 +40,11 @@ size: tables
 sizes-built: tables
 	$(LEASIZER) size --design $(DESIGN) --limits $(LIMITS) --tables build/tables --out build/sizes.toml
 
+# the reset loop's phase margin and frozen noise against S1's resistance (docs/switches.md)
+reset-window: $(LEASIZER)
+	$(LEASIZER) reset-window --limits $(LIMITS) --opamp cells/opamp.spice --out build/reset_window/window.txt
+	cp build/reset_window/window.txt docs/reset_window.txt
+
 # gm/ID plots of docs/gmid.md, at tt
 plots: tables
 	[ -x build/venv/bin/python ] || $(PYTHON) -m venv build/venv
@@ -56,8 +61,8 @@ netlist: views
 
 gds: views
 
-# Rust tests, then the own layout checks on the built GDS
-test: views
+# Rust tests (the switch tests read the full tables), then the own layout checks on the built GDS
+test: views tables
 	$(CARGO) test --release --locked
 	$(LEASIZER) check --design $(DESIGN) --sizes design/sizes.toml --gds build/gds
 

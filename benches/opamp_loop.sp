@@ -1,6 +1,6 @@
-* opamp_loop: follower and charge-amplifier loop gain at the op-amp output, 10 pF load
+* opamp_loop: follower, charge-amplifier and reset loop gain at the op-amp output, 10 pF load
 
-* one op-amp; the feedback network is switched between the two loops with alter
+* one op-amp; the feedback network is switched between the loops with alter
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 10u
@@ -14,15 +14,32 @@ vsense out probe 0
 vinject fb probe dc 0 ac 1
 iinject 0 probe dc 0 ac 0
 
-* DC path from fb to inn. 10 GOhm sets the DC point without a pole near crossover;
-* ngspice's operating point did not converge at 1 TOhm on every corner.
-rdc inn fb 1e10 noisy=0
+* DC path from fb to inn: a short at DC and over 6 TOhm from 1 Hz up. Through 10 GOhm the
+* operating point needed ngspice's transient fallback at every corner, and with S1's rhigh
+* chain in the deck that fallback failed at fs_cold; through this inductor it converges at once.
+ldc inn fb 1e12
 
 * the follower shorts Cf and opens Cx and Cp; the charge amplifier uses
 * Cx = 0.5 pF, Cf = 1 pF and the 2 pF stray at inn
 cf inn fb 1
 cx drive inn 1e-30
 cp inn 0 1e-30
+
+* the reset network: S1 across C1, C2 from inn to S2 (to the output side) and S3 (to vpark).
+* C1 and C2 are absent and S1 open until the reset loops; S3 stays closed so that C2's free
+* plate never floats, which the operating point did not survive
+vpark park 0 {vcm}
+c1 inn fb 1e-30
+c2 inn c2out 1e-30
+xs1 fb inn reset reset_b vdd vss reset_switch
+xs2 fb c2out join join_b vdd vss feedback_switch
+xs3 park c2out part part_b vdd vss feedback_switch
+vreset reset 0 0
+vreset_b reset_b 0 {vdd}
+vjoin join 0 0
+vjoin_b join_b 0 {vdd}
+vpart part 0 {vdd}
+vpart_b part_b 0 0
 
 .option reltol=1e-4
 
@@ -70,6 +87,51 @@ alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 10 1 1g
 let tv = -ac3.v(probe) / ac3.v(fb)
+let into_amplifier = -i(vsense)
+let into_network = 1 + i(vsense)
+let loop = (tv * into_amplifier - into_network) / (tv * into_network + into_amplifier + 2 * into_network)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac phase find loop_phase when loop_db=0 fall=1
+let pm_deg = 180 + phase - 360 * floor((180 + phase) / 360)
+print pm_deg
+
+* reset loop at the 0.5 pF setting: S1 closed across C1, C2 parked on vpark through S3,
+* Cx = 1.1 pF and the 2 pF stray
+alter cf = 1e-30
+alter cx = 1.1p
+alter c1 = 0.5p
+alter c2 = 0.5p
+alter @vreset[dc] = {vdd}
+alter @vreset_b[dc] = 0
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+ac dec 10 1 1g
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 10 1 1g
+let tv = -ac5.v(probe) / ac5.v(fb)
+let into_amplifier = -i(vsense)
+let into_network = 1 + i(vsense)
+let loop = (tv * into_amplifier - into_network) / (tv * into_network + into_amplifier + 2 * into_network)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac phase find loop_phase when loop_db=0 fall=1
+let pm_deg = 180 + phase - 360 * floor((180 + phase) / 360)
+print pm_deg
+
+* reset loop at the 1 pF setting: C2 joins C1 across S1 through S2
+alter @vpart[dc] = 0
+alter @vpart_b[dc] = {vdd}
+alter @vjoin[dc] = {vdd}
+alter @vjoin_b[dc] = 0
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+ac dec 10 1 1g
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 10 1 1g
+let tv = -ac7.v(probe) / ac7.v(fb)
 let into_amplifier = -i(vsense)
 let into_network = 1 + i(vsense)
 let loop = (tv * into_amplifier - into_network) / (tv * into_network + into_amplifier + 2 * into_network)

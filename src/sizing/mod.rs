@@ -317,6 +317,19 @@ impl Sizes {
     }
 }
 
+/// A prediction against its simulation: both positive and finite, and neither more
+/// than `factor` times the other.
+pub fn within_factor(predicted: f64, simulated: f64, factor: f64) -> Result<(), String> {
+    if !(predicted.is_finite() && simulated.is_finite() && predicted > 0.0 && simulated > 0.0) {
+        return Err(format!("prediction {predicted:e} or simulation {simulated:e} is not a positive number"));
+    }
+    let ratio = predicted / simulated;
+    if ratio > factor || ratio < 1.0 / factor {
+        return Err(format!("prediction {predicted:.4e} is {ratio:.3} times the simulated {simulated:.4e}, beyond a factor of {factor}"));
+    }
+    Ok(())
+}
+
 /// nm as um with no trailing zeros.
 fn um(nm: i32) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);

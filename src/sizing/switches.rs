@@ -389,7 +389,7 @@ pub fn size_all(
         let (nmos_charge, pmos_charge) = channel_charge(&typical.0, &typical.1, &switch.gate, 3.3)?;
         let _ = writeln!(
             report,
-            "{name}: {:.0} ohm worst ({} {} V at {} V), {:.0} ohm least ({} {} V at {} V), channel charge {:.1} fC NMOS and {:.1} fC PMOS",
+            "{name}: {:.0} ohm worst ({} {:.2} V at {} V), {:.0} ohm least ({} {:.2} V at {} V), channel charge {:.1} fC NMOS and {:.1} fC PMOS",
             worst.ohms,
             worst.corner,
             worst.level,
@@ -404,4 +404,45 @@ pub fn size_all(
         switches.insert(name.clone(), switch);
     }
     Ok((switches, report))
+}
+
+/// The predicted on-resistance of a switch at one corner, level and supply: its gate and its resistor.
+pub fn on_resistance(corner: &(Corner, Table, Table), switch: &Switch, level: f64, vdd: f64) -> Result<f64, String> {
+    let (corner, nmos, pmos) = corner;
+    let gate = gate_on_resistance(nmos, pmos, &switch.gate, level, vdd)?
+        .ok_or_else(|| format!("at {} neither device of the gate conducts at {level} V", corner.name))?;
+    let series = match &switch.resistor {
+        Some(resistor) => resistor.resistance(corner)?,
+        None => 0.0,
+    };
+    Ok(gate + series)
+}
+
+/// A deck that prints a switch cell's small-signal resistance, closed, with both ends at the level.
+pub fn resistance_deck(corner: &Corner, cell: &Path, name: &str, level: f64, vdd: f64) -> String {
+    format!(
+        "* on-resistance of {name} at {level} V, corner {}\n{}.include {}\n\
+         vdd vdd 0 {vdd}\nven en 0 {vdd}\nven_b en_b 0 0\nva a 0 {level}\nvb b 0 dc {level} ac 1\n\
+         xswitch a b en en_b vdd 0 {name}\n\
+         .control\nset num_threads=1\nac lin 1 1k 1k\nlet r_ohm = 1 / mag(i(vb))\nprint r_ohm\n.endc\n.end\n",
+        corner.name,
+        corner.header(),
+        cell.display()
+    )
+}
+
+/// The one 'r_ohm = value' line of a run's log.
+pub fn parse_resistance(text: &str, source: &str) -> Result<f64, String> {
+    let values: Vec<&str> = text
+        .lines()
+        .filter_map(|line| line.split_once('=').filter(|(key, _)| key.trim() == "r_ohm").map(|(_, value)| value.trim()))
+        .collect();
+    let [value] = values.as_slice() else {
+        return Err(format!("{source}: {} r_ohm lines, not one", values.len()));
+    };
+    let ohms: f64 = value.parse().map_err(|_| format!("{source}: r_ohm '{value}' is not a number"))?;
+    if !ohms.is_finite() || ohms <= 0.0 {
+        return Err(format!("{source}: r_ohm {ohms} is no resistance"));
+    }
+    Ok(ohms)
 }
