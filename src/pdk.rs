@@ -42,6 +42,11 @@ pub const VIA4: Layer = layer(66, 0);
 pub const METAL5: Layer = layer(67, 0);
 pub const TOP_VIA1: Layer = layer(125, 0);
 pub const TOP_METAL1: Layer = layer(126, 0);
+// rhigh marking layers
+pub const NSD: Layer = layer(7, 0);
+pub const SALBLOCK: Layer = layer(28, 0);
+pub const EXTBLOCK: Layer = layer(111, 0);
+pub const POLYRES: Layer = layer(128, 0);
 
 /// The pin layer (datatype 2) of a metal drawing layer.
 pub fn pin_layer(metal: Layer) -> Layer {
@@ -141,6 +146,8 @@ pub const RHI_C: i32 = 180; // Rhi.c pSD and nSD enclosure of GatPoly
 pub const RHI_D: i32 = 200; // Rhi.d SalBlock space to Cont, min and max
 pub const RHI_E: i32 = 180; // Rhi.e EXTBlock enclosure of GatPoly
 pub const RHI_F: i32 = 500; // Rhi.f min SalBlock length
+pub const SAL_C: i32 = 200; // Sal.c SalBlock extension over GatPoly
+pub const EXTB_C: i32 = 310; // EXTB.c EXTBlock space to unrelated pSD
 /// Sheet resistance in ohms per square at the res_typ, res_bcs and res_wcs sections, 27 C.
 pub const RHIGH_SHEET_TYP: f64 = 1360.0;
 pub const RHIGH_SHEET_BCS: f64 = 1020.0;

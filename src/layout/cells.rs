@@ -3,7 +3,7 @@
 
 use super::geometry::{Cell, Rect};
 use super::primitives::{self, Polarity};
-use crate::netlist::{Circuit, DeviceKind};
+use crate::netlist::{Circuit, Device, DeviceKind};
 use crate::pdk;
 
 /// Clearance from a device's own shapes to the inner edge of its guard ring, wider
@@ -22,9 +22,34 @@ fn pin(cell: &mut Cell, metal: pdk::Layer, name: &str, x: i32, y: i32, side: i32
     cell.label(pin_layer, name, x, y);
 }
 
+/// Gap from the gate tile's wells, implants and rings to a resistor block, at least
+/// EXTB.c and kept wide so that the block is well out of the ThickGateOx.
+pub const RESISTOR_CLEARANCE: i32 = 1000;
+
+/// The gate tile as drawn, with the Metal2 of its two channel nets.
+struct Gate {
+    cell: Cell,
+    /// Source and drain net of both devices, each with the point where its pin sits.
+    channels: [(String, i32, i32); 2],
+}
+
+/// A gate's via to Metal2 at (x, y), with Metal1 from the gate contacts out to it; returns y.
+/// A narrow device's gate via moves away from the Activ to keep M2.b from the column pads.
+fn gate_via(cell: &mut Cell, gate_metal: Rect, x: i32, y: i32) -> i32 {
+    let pads = primitives::via_stack(cell, x, y, 0, 1);
+    let link = pads[0].union(&Rect::new(pads[0].left, gate_metal.bottom, pads[0].right, gate_metal.top));
+    cell.add(pdk::METAL1, link);
+    y
+}
+
 /// Transmission gate: the NMOS in a p+ ring at the bottom, the PMOS in an NWell with
 /// an n+ ring above it, gates facing out, so that a and b run straight up on Metal2.
 pub fn tgate(circuit: &Circuit) -> Cell {
+    gate_tile(circuit).cell
+}
+
+/// The tgate tile. A channel net that is no port of the circuit gets no pin.
+fn gate_tile(circuit: &Circuit) -> Gate {
     let nmos_device = circuit.device("nmos");
     let pmos_device = circuit.device("pmos");
     assert_eq!(nmos_device.kind, DeviceKind::Nmos);
@@ -62,30 +87,36 @@ pub fn tgate(circuit: &Circuit) -> Cell {
 
     // a and b: Metal2 from each NMOS column straight up to the PMOS column
     let mut pins = Vec::new();
+    let (mut nmos_pads, mut pmos_pads) = (Vec::new(), Vec::new());
     for (index, nmos_column) in nmos.columns.iter().enumerate() {
         let pmos_column = pmos.columns[index].mirror_y().translate(0, lift);
         let (x, y_low) = nmos_column.centre();
         let (_, y_high) = pmos_column.centre();
-        primitives::via_stack(&mut cell, x, y_low, 0, 1);
-        primitives::via_stack(&mut cell, x, y_high, 0, 1);
+        nmos_pads.push(primitives::via_stack(&mut cell, x, y_low, 0, 1)[1]);
+        pmos_pads.push(primitives::via_stack(&mut cell, x, y_high, 0, 1)[1]);
         cell.add(pdk::METAL2, Rect::new(x - WIRE / 2, y_low, x + WIRE / 2, y_high));
         pins.push((x, (nmos_ring.top + well.bottom) / 2));
     }
-    let source = net(nmos_device, 2);
-    let drain = net(nmos_device, 0);
-    pin(&mut cell, pdk::METAL2, &source, pins[0].0, pins[0].1, WIRE);
-    pin(&mut cell, pdk::METAL2, &drain, pins[1].0, pins[1].1, WIRE);
+    let channels = [(net(nmos_device, 2), pins[0].0, pins[0].1), (net(nmos_device, 0), pins[1].0, pins[1].1)];
+    for (name, x, y) in &channels {
+        if circuit.ports.contains(name) {
+            pin(&mut cell, pdk::METAL2, name, *x, *y, WIRE);
+        }
+    }
 
     // gates leave through the rings on Metal2
     let (x, y) = nmos.gate_metal.centre();
-    primitives::via_stack(&mut cell, x, y, 0, 1);
+    let lowest = nmos_pads.iter().map(|pad| pad.bottom).min().expect("columns drawn");
+    let y = gate_via(&mut cell, nmos.gate_metal, x, y.min(lowest - pdk::MN_B - nmos_pads[0].height() / 2));
     let en_end = nmos_ring.bottom - PIN;
     cell.add(pdk::METAL2, Rect::new(x - WIRE / 2, en_end - PIN / 2, x + WIRE / 2, y));
     cell.add(pdk::METAL2, Rect::centred(x, en_end, PIN, PIN));
     pin(&mut cell, pdk::METAL2, &net(nmos_device, 1), x, en_end, PIN);
 
-    let (x, y) = pmos.gate_metal.mirror_y().translate(0, lift).centre();
-    primitives::via_stack(&mut cell, x, y, 0, 1);
+    let gate_metal = pmos.gate_metal.mirror_y().translate(0, lift);
+    let (x, y) = gate_metal.centre();
+    let highest = pmos_pads.iter().map(|pad| pad.top).max().expect("columns drawn");
+    let y = gate_via(&mut cell, gate_metal, x, y.max(highest + pdk::MN_B + pmos_pads[0].height() / 2));
     let en_b_end = pmos_ring.top + PIN;
     cell.add(pdk::METAL2, Rect::new(x - WIRE / 2, y, x + WIRE / 2, en_b_end + PIN / 2));
     cell.add(pdk::METAL2, Rect::centred(x, en_b_end, PIN, PIN));
@@ -99,6 +130,88 @@ pub fn tgate(circuit: &Circuit) -> Cell {
     // thick gate oxide over the whole tile
     let extent = cell.bbox();
     cell.add(pdk::THICK_GATE_OX, extent.grow(pdk::TGO_C));
+    Gate { cell, channels }
+}
+
+/// The rhigh segments of a switch in series order from the gate's inner net to a port,
+/// checked to share one size and to sit on the substrate net.
+fn resistor_chain<'a>(circuit: &'a Circuit, start: &str, substrate: &str) -> Vec<&'a Device> {
+    let segments: Vec<&Device> = circuit.devices.iter().filter(|device| device.kind == DeviceKind::Rhigh).collect();
+    let mut chain: Vec<&Device> = Vec::new();
+    let mut net = start.to_string();
+    while !circuit.ports.contains(&net) {
+        let next: Vec<&&Device> = segments
+            .iter()
+            .filter(|device| !chain.iter().any(|used| used.name == device.name))
+            .filter(|device| device.terminals[0] == net || device.terminals[1] == net)
+            .collect();
+        assert!(next.len() == 1, "{}: net {net} joins {} unused resistor segments, not one", circuit.name, next.len());
+        let device = *next[0];
+        net = if device.terminals[0] == net { device.terminals[1].clone() } else { device.terminals[0].clone() };
+        chain.push(device);
+    }
+    assert!(
+        chain.len() == segments.len(),
+        "{}: {} of its {} resistor segments are not in the series chain",
+        circuit.name,
+        segments.len() - chain.len(),
+        segments.len()
+    );
+    for device in &chain {
+        assert!(
+            device.terminals[2] == substrate,
+            "{}: segment {} has its substrate on {}, not {substrate}",
+            circuit.name,
+            device.name,
+            device.terminals[2]
+        );
+        assert!(
+            device.width == chain[0].width && device.length == chain[0].length,
+            "{}: the resistor tile draws segments of one size",
+            circuit.name
+        );
+    }
+    chain
+}
+
+/// A switch with a series resistor: the tgate tile with its inner net unlabelled, and to its
+/// right the rhigh block, whose first head takes the inner net and whose last head is the port.
+/// The substrate under the block is tied through the NMOS's p+ ring.
+pub fn switch(circuit: &Circuit) -> Cell {
+    let gate = gate_tile(circuit);
+    let [_, (inner, inner_x, inner_y)] = &gate.channels;
+    assert!(!circuit.ports.contains(inner), "{}: the gate's inner net {inner} is a port", circuit.name);
+    let substrate = circuit.device("nmos").terminals[3].clone();
+    let chain = resistor_chain(circuit, inner, &substrate);
+    let segment = chain[0];
+    let end = chain[chain.len() - 1];
+    let port = if circuit.ports.contains(&end.terminals[1]) { end.terminals[1].clone() } else { end.terminals[0].clone() };
+    let resistor = primitives::rhigh_series(segment.width, segment.length, chain.len() as u32);
+    let mut cell = Cell::new(&circuit.name);
+    cell.place(&gate.cell, 0, 0, false);
+
+    // resistor block right of the gate, bottoms aligned
+    let oxide = cell.bbox_of(&[pdk::THICK_GATE_OX]).expect("gate under thick oxide");
+    let devices = cell
+        .bbox_of(&[pdk::NWELL, pdk::PSD, pdk::ACTIV, pdk::GATPOLY, pdk::METAL1])
+        .expect("gate drawn");
+    let block = resistor.cell.bbox();
+    let dx = devices.right + RESISTOR_CLEARANCE - block.left;
+    let dy = cell.bbox().bottom - block.bottom;
+    cell.place(&resistor.cell, dx, dy, false);
+    assert!(oxide.right < block.left + dx, "{}: the resistor block overlaps the ThickGateOx", circuit.name);
+
+    // inner net: Metal2 from the gate's column over to the first head
+    let (first_x, first_y) = resistor.first.translate(dx, dy).centre();
+    primitives::via_stack(&mut cell, first_x, first_y, 0, 1);
+    cell.add(pdk::METAL2, Rect::new(inner_x - WIRE / 2, inner_y - WIRE / 2, first_x + WIRE / 2, inner_y + WIRE / 2));
+    let (low, high) = (first_y.min(*inner_y), first_y.max(*inner_y));
+    cell.add(pdk::METAL2, Rect::new(first_x - WIRE / 2, low - WIRE / 2, first_x + WIRE / 2, high + WIRE / 2));
+
+    // port on the last head
+    let (last_x, last_y) = resistor.last.translate(dx, dy).centre();
+    primitives::via_stack(&mut cell, last_x, last_y, 0, 1);
+    pin(&mut cell, pdk::METAL2, &port, last_x, last_y, WIRE);
     cell
 }
 
@@ -120,6 +233,9 @@ pub fn draw(circuit: &Circuit) -> Cell {
     match circuit.name.as_str() {
         "tgate" => tgate(circuit),
         "cunit" => cunit(circuit),
+        name if name.ends_with("_switch") && circuit.devices.iter().any(|device| device.kind == DeviceKind::Rhigh) => {
+            switch(circuit)
+        }
         name if name.ends_with("_switch") && circuit.devices.len() == 2 => tgate(circuit),
         other => panic!("leasizer draws no cell named {other}"),
     }

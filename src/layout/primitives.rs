@@ -262,3 +262,74 @@ pub fn mim_unit(cell: &mut Cell, width: i32, length: i32) -> Mim {
     cut_array(cell, pdk::TOP_VIA1, vias, pdk::TV1_A, pdk::TV1_B);
     Mim { mim, bottom, top }
 }
+
+/// Poly beyond a resistor body at each end: the Rhi.d space, the contact and its Cnt.d enclosure.
+pub const RHIGH_HEAD: i32 = pdk::RHI_D + pdk::CNT_A + pdk::CNT_D;
+/// Space between the strips of a resistor block.
+pub const RHIGH_SPACE: i32 = pdk::GAT_B;
+
+/// A straight rhigh chain as drawn.
+pub struct Rhigh {
+    pub cell: Cell,
+    /// PolyRes over each segment's body, first to last.
+    pub bodies: Vec<Rect>,
+    /// Metal1 over the chain's two free heads: the first strip's bottom and the last strip's other end.
+    pub first: Rect,
+    pub last: Rect,
+}
+
+/// Draw `segments` straight rhigh strips of `width` with bodies `length` long, side by side
+/// from the origin, joined in series by Metal1 bars alternately at the top and the bottom.
+/// Each strip is GatPoly with PolyRes exactly over its body and a contact in each head;
+/// SalBlock covers the bodies of all strips, and pSD, nSD and EXTBlock enclose all the poly.
+pub fn rhigh_series(width: i32, length: i32, segments: u32) -> Rhigh {
+    assert!(segments >= 1, "a resistor has at least one segment");
+    assert!(width >= pdk::RHI_A, "rhigh width {width} nm is under Rhi.a ({} nm)", pdk::RHI_A);
+    assert!(length >= pdk::RHI_F, "rhigh body length {length} nm is under Rhi.f ({} nm)", pdk::RHI_F);
+    assert!(width % (2 * pdk::GRID) == 0, "rhigh width {width} nm leaves its contacts off the grid");
+    assert!(length % pdk::GRID == 0, "rhigh body length {length} nm is off the grid");
+    let mut cell = Cell::new("rhigh");
+    let pitch = width + RHIGH_SPACE;
+    let pad = (pdk::CNT_A + 2 * pdk::M1_C1).max(square_side(pdk::M1_D));
+    let bottom_contact = -pdk::RHI_D - pdk::CNT_A / 2;
+    let top_contact = length + pdk::RHI_D + pdk::CNT_A / 2;
+
+    // strips with their bodies and head contacts
+    let mut bodies = Vec::new();
+    let mut heads = Vec::new();
+    for index in 0..segments as i32 {
+        let left = index * pitch;
+        let x = left + width / 2;
+        cell.add(pdk::GATPOLY, Rect::new(left, -RHIGH_HEAD, left + width, length + RHIGH_HEAD));
+        let body = Rect::new(left, 0, left + width, length);
+        cell.add(pdk::POLYRES, body);
+        bodies.push(body);
+        let mut ends = Vec::new();
+        for y in [bottom_contact, top_contact] {
+            cell.add(pdk::CONT, Rect::centred(x, y, pdk::CNT_A, pdk::CNT_A));
+            let metal = Rect::centred(x, y, pad, pad);
+            cell.add(pdk::METAL1, metal);
+            ends.push(metal);
+        }
+        heads.push(ends);
+    }
+
+    // series bars: strips 1 and 2 at the top, 2 and 3 at the bottom, and so on
+    for index in 1..heads.len() {
+        let end = if index % 2 == 1 { 1 } else { 0 };
+        cell.add(pdk::METAL1, heads[index - 1][end].union(&heads[index][end]));
+    }
+    let last_end = if segments % 2 == 1 { 1 } else { 0 };
+
+    // marking layers over the whole block
+    let poly = cell.bbox_of(&[pdk::GATPOLY]).expect("strips drawn");
+    let implant = poly.grow(pdk::RHI_C);
+    cell.add(pdk::PSD, implant);
+    cell.add(pdk::NSD, implant);
+    cell.add(pdk::EXTBLOCK, poly.grow(pdk::RHI_E));
+    cell.add(pdk::SALBLOCK, Rect::new(poly.left - pdk::SAL_C, 0, poly.right + pdk::SAL_C, length));
+
+    let first = heads[0][0];
+    let last = heads[heads.len() - 1][last_end];
+    Rhigh { cell, bodies, first, last }
+}
