@@ -2,6 +2,8 @@ use std::path::{Path, PathBuf};
 
 use leasizer::layout::geometry::{Cell, Rect};
 use leasizer::layout::{cells, gds};
+use leasizer::netlist::DeviceKind;
+use leasizer::sizing::switches::{Gate, Resistor, Switch};
 use leasizer::{design, netlist, pdk, sizing};
 
 fn default_cells() -> Vec<(netlist::Circuit, Cell)> {
@@ -115,4 +117,130 @@ fn unit_pins_sit_on_their_plates() {
     let top = cell.labels.iter().find(|label| label.text == "top").unwrap();
     assert_eq!(top.layer, pdk::pin_layer(pdk::TOP_METAL1));
     assert!(Rect::new(top.x - 1, top.y - 1, top.x + 1, top.y + 1).overlaps(&mim));
+}
+
+fn resistor_switches() -> Vec<(netlist::Circuit, Cell)> {
+    let switches: Vec<_> = default_cells()
+        .into_iter()
+        .filter(|(circuit, _)| circuit.devices.iter().any(|device| device.kind == DeviceKind::Rhigh))
+        .collect();
+    assert_eq!(switches.len(), 2, "reset_switch and sample_switch carry resistors");
+    switches
+}
+
+fn narrow_switch(width: i32) -> netlist::Circuit {
+    let gate = Gate { nmos_width: 300, nmos_length: 450, pmos_width: 300, pmos_length: 400 };
+    let resistor = Resistor { width, segment_length: 5000, segments: 3 };
+    netlist::switch("narrow_switch", &Switch { gate, resistor: Some(resistor) })
+}
+
+#[test]
+fn polyres_is_one_strip_per_segment_of_its_length() {
+    for (circuit, cell) in resistor_switches() {
+        let segments: Vec<_> = circuit.devices.iter().filter(|device| device.kind == DeviceKind::Rhigh).collect();
+        let strips = cell.on_layer(pdk::POLYRES);
+        assert_eq!(strips.len(), segments.len(), "{}", circuit.name);
+        for (strip, segment) in strips.iter().zip(&segments) {
+            assert_eq!(strip.height(), segment.length, "{}: body of {}", circuit.name, segment.name);
+            assert_eq!(strip.width(), segment.width, "{}: width of {}", circuit.name, segment.name);
+        }
+        for (index, strip) in strips.iter().enumerate() {
+            for other in &strips[index + 1..] {
+                let gap = strip.gap(other);
+                assert!(gap >= pdk::GAT_B as f64, "{}: strips {strip:?} and {other:?} merge", circuit.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn salblock_to_contact_is_exactly_rhi_d() {
+    for (circuit, cell) in resistor_switches() {
+        let salblock = cell.on_layer(pdk::SALBLOCK);
+        assert_eq!(salblock.len(), 1, "{}", circuit.name);
+        let salblock = salblock[0];
+        let contacts = cell.on_layer(pdk::CONT);
+        for strip in cell.on_layer(pdk::POLYRES) {
+            assert!(salblock.contains(&strip));
+            let along = (salblock.bottom, salblock.top);
+            assert_eq!(along, (strip.bottom, strip.top), "{}: SalBlock is not the body", circuit.name);
+            let heads: Vec<_> =
+                contacts.iter().filter(|contact| contact.left >= strip.left && contact.right <= strip.right).collect();
+            assert_eq!(heads.len(), 2, "{}: strip {strip:?} has {} contacts", circuit.name, heads.len());
+            let below = heads.iter().find(|contact| contact.top <= salblock.bottom).expect("bottom head contact");
+            let above = heads.iter().find(|contact| contact.bottom >= salblock.top).expect("top head contact");
+            assert_eq!(salblock.bottom - below.top, pdk::RHI_D, "{}: bottom head of {strip:?}", circuit.name);
+            assert_eq!(above.bottom - salblock.top, pdk::RHI_D, "{}: top head of {strip:?}", circuit.name);
+        }
+    }
+}
+
+#[test]
+fn inner_net_has_no_label() {
+    for (circuit, cell) in resistor_switches() {
+        assert!(!circuit.ports.contains(&"mid".to_string()));
+        assert!(cell.labels.iter().all(|label| label.text != "mid"), "{}: mid is labelled", circuit.name);
+    }
+}
+
+#[test]
+fn resistor_marking_layers_enclose_the_poly() {
+    for (circuit, cell) in resistor_switches() {
+        let strips = cell.on_layer(pdk::POLYRES);
+        let poly: Vec<Rect> = cell
+            .on_layer(pdk::GATPOLY)
+            .into_iter()
+            .filter(|poly| strips.iter().any(|strip| poly.contains(strip)))
+            .collect();
+        assert_eq!(poly.len(), strips.len(), "{}", circuit.name);
+        let implant = cell.on_layer(pdk::NSD);
+        assert_eq!(implant.len(), 1, "{}", circuit.name);
+        assert!(cell.on_layer(pdk::PSD).contains(&implant[0]), "{}: pSD and nSD differ", circuit.name);
+        let block = cell.on_layer(pdk::EXTBLOCK)[0];
+        for strip in &poly {
+            assert!(implant[0].enclosure_of(strip) >= pdk::RHI_C, "{}", circuit.name);
+            assert!(block.enclosure_of(strip) >= pdk::RHI_E, "{}", circuit.name);
+        }
+
+        // the gate tile's own pSD and oxide stay clear of the block
+        let oxide = cell.on_layer(pdk::THICK_GATE_OX)[0];
+        assert!(!oxide.overlaps(&block), "{}", circuit.name);
+        for region in cell.on_layer(pdk::PSD).iter().filter(|region| **region != implant[0]) {
+            assert!(region.gap(&block) >= pdk::EXTB_C as f64, "{}: pSD {region:?} near the block", circuit.name);
+        }
+    }
+}
+
+#[test]
+#[should_panic(expected = "under Rhi.a")]
+fn resistor_narrower_than_rhi_a_is_refused() {
+    cells::draw(&narrow_switch(pdk::RHI_A - 100));
+}
+
+#[test]
+#[should_panic(expected = "net r2 joins 0 unused resistor segments")]
+fn broken_resistor_chain_is_refused() {
+    let mut circuit = narrow_switch(pdk::RHI_A);
+    let cut = circuit.devices.iter_mut().find(|device| device.name == "r3").unwrap();
+    cut.terminals = vec!["x1".into(), "b".into(), "vss".into()];
+    cells::draw(&circuit);
+}
+
+#[test]
+#[should_panic(expected = "1 of its 4 resistor segments are not in the series chain")]
+fn resistor_segment_off_the_chain_is_refused() {
+    let mut circuit = narrow_switch(pdk::RHI_A);
+    let mut stray = circuit.device("r3").clone();
+    stray.name = "r4".into();
+    stray.terminals = vec!["x1".into(), "x2".into(), "vss".into()];
+    circuit.devices.push(stray);
+    cells::draw(&circuit);
+}
+
+#[test]
+#[should_panic(expected = "substrate on vdd")]
+fn resistor_off_the_substrate_is_refused() {
+    let mut circuit = narrow_switch(pdk::RHI_A);
+    circuit.devices.iter_mut().find(|device| device.name == "r2").unwrap().terminals[2] = "vdd".into();
+    cells::draw(&circuit);
 }

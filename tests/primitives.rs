@@ -221,3 +221,29 @@ fn mim_unit_meets_its_enclosures() {
         assert!(unit.bottom.enclosure_of(via) >= pdk::TV1_C);
     }
 }
+
+#[test]
+fn rhigh_chain_ends_on_free_heads() {
+    for segments in 1..=4 {
+        let resistor = primitives::rhigh_series(500, 2000, segments);
+        assert_eq!(resistor.bodies.len(), segments as usize);
+        // Metal1 shapes either overlap, as a bar over its pads does, or keep M1.b
+        let metal = resistor.cell.on_layer(pdk::METAL1);
+        for (index, a) in metal.iter().enumerate() {
+            for b in &metal[index + 1..] {
+                assert!(a.overlaps(b) || a.gap(b) >= pdk::M1_B as f64, "{a:?} and {b:?}");
+            }
+        }
+        for pad in [resistor.first, resistor.last] {
+            assert!(pad.area() >= pdk::M1_D);
+        }
+        // an odd chain ends at the top, an even one at the bottom
+        assert!(resistor.first.top < resistor.bodies[0].bottom);
+        let last_body = resistor.bodies[segments as usize - 1];
+        if segments % 2 == 1 {
+            assert!(resistor.last.bottom > last_body.top);
+        } else {
+            assert!(resistor.last.top < last_body.bottom);
+        }
+    }
+}

@@ -185,7 +185,8 @@ pub fn switch(circuit: &Circuit) -> Cell {
     let chain = resistor_chain(circuit, inner, &substrate);
     let segment = chain[0];
     let end = chain[chain.len() - 1];
-    let port = if circuit.ports.contains(&end.terminals[1]) { end.terminals[1].clone() } else { end.terminals[0].clone() };
+    let port = end.terminals[..2].iter().find(|net| circuit.ports.contains(net)).expect("chain ends on a port").clone();
+    assert!(port != gate.channels[0].0, "{}: the resistor chain ends on the gate's own port {port}", circuit.name);
     let resistor = primitives::rhigh_series(segment.width, segment.length, chain.len() as u32);
     let mut cell = Cell::new(&circuit.name);
     cell.place(&gate.cell, 0, 0, false);
