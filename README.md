@@ -19,11 +19,15 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 
 ## Cells
 
-| Cell | Ports | Contents |
-|---|---|---|
-| tgate | a, b, en, en_b, vdd, vss | transmission gate, hv NMOS in a p+ guard ring and hv PMOS in an NWell with an n+ guard ring |
-| cunit | top, bottom | one cap_cmim unit, TopMetal1 top plate, Metal5 bottom plate |
-| opamp | inp, inn, out, ibias, vdd, vss | rail-to-rail class-AB op-amp (docs/opamp.md), netlisted only; its layout is not drawn yet |
+| Cell | Ports | Contents | Area | Wiring capacitance |
+|---|---|---|---|---|
+| feedback_switch | a, b, en, en_b, vdd, vss | transmission gate, hv NMOS in a p+ guard ring and hv PMOS in an NWell with an n+ guard ring | 82.57 um2 | 4.05 fF |
+| reset_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 18 rhigh segments of 0.5 um x 30 um in series to b | 587.87 um2 | 79.83 fF |
+| sample_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 14 rhigh segments of 0.5 um x 5 um in series to b | 146.92 um2 | 15.77 fF |
+| cunit | top, bottom | one cap_cmim unit, TopMetal1 top plate, Metal5 bottom plate | 104.04 um2 | 3.41 fF |
+| opamp | inp, inn, out, ibias, vdd, vss | rail-to-rail class-AB op-amp (docs/opamp.md), netlisted only | not drawn yet | not drawn yet |
+
+Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex` on commit f445451 (docs/cells.md).
 
 The op-amp's sizing targets are in design/channel.toml and the sizes that `leasizer size` writes from them in design/sizes.toml. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise). The switch and unit sizes are in design/channel.toml: the tgate's NMOS is 1 um / 0.45 um and its PMOS 1 um / 0.40 um, and the unit capacitor is 9 um x 9 um.
 

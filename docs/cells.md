@@ -1,22 +1,45 @@
 # Cells
 
-The channel is built from a few small cells that leasizer netlists and draws from one circuit model. So far these are the transmission gate, which every switch of the channel uses, and the unit capacitor of the feedback and hold arrays. Both are flat cells drawn from the tiler's primitives, and every shape comes from a rule value in src/pdk.rs.
+The channel is built from a few small cells that leasizer netlists and draws from one circuit model. These are the three switch cells and the unit capacitor of the feedback and hold arrays. All are flat cells drawn from the tiler's primitives, and every shape comes from a rule value in src/pdk.rs.
 
-## tgate
+## Switches
 
-The transmission gate joins a and b when en is high and en_b is low. The NMOS sits at the bottom in a closed p+ guard ring that also ties the substrate to vss. The PMOS is mirrored above it, so that its gate faces up, in an NWell with a closed n+ ring tied to vdd. Both share one gate pitch, so their source and drain columns line up and a and b run straight up on Metal2. The gates leave through the rings on Metal2, en at the bottom edge and en_b at the top. The whole tile is under ThickGateOx.
+Every switch of the channel is a transmission gate between a and b. The feedback switch (feedback_switch) is the gate alone. The reset and sample switches (reset_switch and sample_switch) use a minimum gate from a to an inner net mid, followed by straight rhigh segments in series from mid to b. The sizes come from design/sizes.toml.
+
+| Cell | NMOS W / L | PMOS W / L | Resistor |
+|---|---|---|---|
+| feedback_switch | 1.98 um / 0.45 um | 3.96 um / 0.40 um | none |
+| reset_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 18 segments, 0.5 um x 30 um each |
+| sample_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 14 segments, 0.5 um x 5 um each |
+
+All three have the same ports.
 
 | Port | Layer | Function |
 |---|---|---|
-| a, b | Metal2 | switched terminals (NMOS and PMOS sources on a, drains on b) |
+| a | Metal2 | switched terminal on the gate's sources |
+| b | Metal2 | switched terminal, on the gate's drains or on the resistor's last head |
 | en | Metal2 | NMOS gate, closes the switch when high |
 | en_b | Metal2 | PMOS gate, closes the switch when low |
 | vdd | Metal1, n+ ring | NWell and PMOS body |
-| vss | Metal1, p+ ring | substrate and NMOS body |
+| vss | Metal1, p+ ring | substrate, NMOS body and the resistor's substrate |
 
-The default sizes are 1 um / 0.45 um for the NMOS and 1 um / 0.40 um for the PMOS, one finger each. Switch sizing (step 3 of the plan) will replace them.
+### Gate tile
+
+The NMOS sits at the bottom in a closed p+ guard ring that also ties the substrate to vss. The PMOS is mirrored above it, so that its gate faces up, in an NWell with a closed n+ ring tied to vdd. Both share one gate pitch, so their source and drain columns line up and the two channel nets run straight up on Metal2. The gates leave through the rings on Metal2, en at the bottom edge and en_b at the top. The whole tile is under ThickGateOx.
+
+A channel net gets a pin only when it is a port of the circuit, so mid carries no label. On a narrow device the gate's Via1 is moved away from the Activ, because its Metal2 pad would otherwise come closer than M2.b to the column pads. This happens on the 0.3 um devices of reset_switch and sample_switch.
 
 The ring sits 0.6 um from the device's own shapes. That clears pSD.j1 (0.40 um from pSD to an NFET gate) around the NMOS, and pSD.d1 beyond the PMOS's own pSD, which encloses its gate by pSD.i1. The NWell encloses the n+ ring by NW.e1 and stays 0.7 um from the p+ ring, over NW.f1.
+
+### Resistor block
+
+Each rhigh segment is one straight GatPoly strip with a head at both ends. PolyRes covers exactly the body of its own strip, so the body length is the segment's l and Magic sees every strip as a separate resistor. Each head holds one square contact placed exactly Rhi.d (0.20 um) from the SalBlock edge, with Cnt.d of poly around it. One SalBlock rectangle covers the bodies of all strips and reaches Sal.c past the outer strips. pSD and nSD are one identical rectangle (Rhi.b), and EXTBlock another, each enclosing all the poly by 0.18 um (Rhi.c, Rhi.e).
+
+The strips stand Gat.b (0.18 um) apart. Metal1 bars join them in series, strips 1 and 2 at the top, 2 and 3 at the bottom, and so on. The bottom head of the first strip takes mid, and the free head of the last strip is b. With an even number of segments, as in both cells, that is the last strip's bottom head.
+
+The block is placed right of the gate tile, 1 um from its NWell, pSD and rings, so it is well out of the ThickGateOx and clears EXTB.c. The bottoms of the block and the tile are aligned. mid runs on Metal2 from the gate's drain column across to the first head, and b is a Metal2 pin over a Via1 on the last head. There is no tap of its own under the block, because the substrate is tied to vss through the NMOS's p+ ring.
+
+The tile draws only what it can draw faithfully. It refuses a circuit, with a message, when a segment is narrower than Rhi.a or shorter than Rhi.f, when the segments do not form one chain from mid to a port, when they differ in size, or when a segment's substrate is not the NMOS's body net.
 
 ## cunit
 
@@ -29,11 +52,15 @@ One cap_cmim unit, 9 um x 9 um of MIM. The Metal5 bottom plate encloses the MIM 
 
 ## Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-22, on the commit that adds this file (build/signoff/channel/report.json). DRC, LVS and extraction pass for both cells.
+The figures are from `signoff run signoff/channel.toml --only drc,lvs,pex -j 4 -v` on 2026-12-23, on commit f445451 (build/signoff/channel/report.json). DRC, LVS and extraction pass for all four cells. The area is signoff's CELL.area_um2 and the wiring capacitance its CELL.wiring_fF.
 
-| Cell | Area | Wiring capacitance | Extraction |
-|---|---|---|---|
-| tgate | 60.07 um2 | 2.83 fF | parasitics = "rc" |
-| cunit | 104.04 um2 | 3.41 fF | parasitics = "c" |
+| Cell | Size | Area | Wiring capacitance | Extraction |
+|---|---|---|---|---|
+| feedback_switch | 5.71 um x 14.46 um | 82.57 um2 | 4.05 fF | parasitics = "rc" |
+| reset_switch | 18.83 um x 31.22 um | 587.87 um2 | 79.83 fF | parasitics = "rc" |
+| sample_switch | 16.11 um x 9.12 um | 146.92 um2 | 15.77 fF | parasitics = "rc" |
+| cunit | 10.2 um x 10.2 um | 104.04 um2 | 3.41 fF | parasitics = "c" |
 
-`leasizer check` finds both rings of the tgate closed and contacted.
+In the extracted reset_switch, 76.9 fF of the 79.83 fF sits on nets inside the resistor chain. LVS compares the resistor sizes after merging the series segments, but not their bodies.
+
+`leasizer check` finds both rings of each switch closed and contacted.
