@@ -34,14 +34,25 @@ c2 inn c2out 1e-30
 xs1 fb inn reset reset_b vdd vss reset_switch
 xs2 fb c2out join join_b vdd vss feedback_switch
 xs3 park c2out part part_b vdd vss feedback_switch
-vreset reset 0 0
-vreset_b reset_b 0 {vdd}
-vjoin join 0 0
-vjoin_b join_b 0 {vdd}
-vpart part 0 {vdd}
-vpart_b part_b 0 0
 
-.option reltol=1e-4
+* switch controls copy vdd with a gain of 1 and ground with 0; a deck parameter
+* such as {vdd} reads as 0 inside .control, so the loops alter these gains
+ereset reset 0 vdd 0 0
+ereset_b reset_b 0 vdd 0 1
+ejoin join 0 vdd 0 0
+ejoin_b join_b 0 vdd 0 1
+epart part 0 vdd 0 1
+epart_b part_b 0 vdd 0 0
+
+* the loop's nodes start at the input level: from ngspice's own start the operating point
+* of a loop failed at some top levels of ff_cold and sf_cold
+.nodeset v(inn)={vcm} v(fb)={vcm} v(out)={vcm} v(probe)={vcm}
+
+* every node has 10 GOhm to ground: the thermal node of each rhigh segment (r3_cmc) is held
+* only through its thermal resistance, and without the shunt the operating point failed at
+* ff_cold 2.6 V (the first op) and 3.1 V (the reset loop at 1 pF). Over the 137 decks of the
+* spec run the shunt moved a0_db by at most 0.13 dB and pm_deg by at most 0.15 degrees.
+.option reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1
@@ -97,13 +108,20 @@ let pm_deg = 180 + phase - 360 * floor((180 + phase) / 360)
 print pm_deg
 
 * reset loop at the 0.5 pF setting: S1 closed across C1, C2 parked on vpark through S3,
-* Cx = 1.1 pF and the 2 pF stray
+* Cx = 1.1 pF and the 2 pF stray. The switches change the DC network, and each ac solves
+* its operating point afresh, so the output's level is checked again before each reset loop
 alter cf = 1e-30
 alter cx = 1.1p
 alter c1 = 0.5p
 alter c2 = 0.5p
-alter @vreset[dc] = {vdd}
-alter @vreset_b[dc] = 0
+alter @ereset[gain] = 1
+alter @ereset_b[gain] = 0
+op
+let dc_error_v = abs(v(out) - v(inp))
+print dc_error_v
+if dc_error_v > 5e-3
+echo "opamp_loop: the output is off its input level in the reset loop at 0.5 pF; no loop gain measured"
+else
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
 ac dec 10 1 1g
@@ -121,10 +139,16 @@ let pm_deg = 180 + phase - 360 * floor((180 + phase) / 360)
 print pm_deg
 
 * reset loop at the 1 pF setting: C2 joins C1 across S1 through S2
-alter @vpart[dc] = 0
-alter @vpart_b[dc] = {vdd}
-alter @vjoin[dc] = {vdd}
-alter @vjoin_b[dc] = 0
+alter @epart[gain] = 0
+alter @epart_b[gain] = 1
+alter @ejoin[gain] = 1
+alter @ejoin_b[gain] = 0
+op
+let dc_error_v = abs(v(out) - v(inp))
+print dc_error_v
+if dc_error_v > 5e-3
+echo "opamp_loop: the output is off its input level in the reset loop at 1 pF; no loop gain measured"
+else
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
 ac dec 10 1 1g
@@ -140,6 +164,8 @@ let loop_phase = 180 / pi * cph(loop)
 meas ac phase find loop_phase when loop_db=0 fall=1
 let pm_deg = 180 + phase - 360 * floor((180 + phase) / 360)
 print pm_deg
+end
+end
 end
 .endc
 .end

@@ -155,7 +155,8 @@ pub const RHIGH_SHEET_WCS: f64 = 1700.0;
 /// Temperature coefficients about 27 C, per K and per K^2.
 pub const RHIGH_TC1: f64 = -2300e-6;
 pub const RHIGH_TC2: f64 = 2.1e-6;
-/// The model's width is the drawn width less this, in nm.
-pub const RHIGH_WIDTH_LOSS: i32 = 40;
+/// The model's width is the drawn width less this, in nm: 40 nm in the kit's subcircuit
+/// and 40 nm more from the r3_cmc model's xw.
+pub const RHIGH_WIDTH_LOSS: i32 = 80;
 /// Head resistance at each end, ohm metres over the width.
 pub const RHIGH_HEAD_OHM_M: f64 = 80e-6;

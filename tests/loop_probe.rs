@@ -12,6 +12,9 @@ const A0: f64 = 1e4;
 const POLE1_HZ: f64 = 1e3;
 const OUTPUT_OHMS: f64 = 1e3;
 const LOAD_F: f64 = 10e-12;
+/// S1 of the closed-form case, and S2 and S3 closed, in ohms
+const RESET_OHMS: f64 = 1e6;
+const CLOSED_OHMS: f64 = 1.0;
 
 /// The control block of the bench, from .option to the end.
 fn bench_control() -> String {
@@ -27,13 +30,21 @@ fn hand_deck(swapped: bool) -> String {
 }
 
 fn hand_deck_with_gain(swapped: bool, gain: f64) -> String {
+    hand_deck_with_shift(swapped, gain, "reset", 0.0)
+}
+
+/// As hand_deck, with an input offset of `shift` volts that appears while the enable `control`
+/// is high, so that a loop's operating point moves when its switches change.
+fn hand_deck_with_shift(swapped: bool, gain: f64, control: &str, shift: f64) -> String {
     let (amplifier_side, network_side) = if swapped { ("fb", "out") } else { ("out", "fb") };
     format!(
         "* closed-form case of the loop-gain probe\n\
          vin inp 0 dc 1 ac 0\n\
          vdrive drive 0 1\n\
          * A0 with a pole at {POLE1_HZ} Hz, buffered, behind {OUTPUT_OHMS} Ohm\n\
-         eamp a 0 inp inn {gain}\n\
+         * an input offset of {shift} V while {control} is high\n\
+         eshift shifted inn {control} 0 {per_volt}\n\
+         eamp a 0 inp shifted {gain}\n\
          rpole a b 1\n\
          cpole b 0 {cpole}\n\
          ebuffer c 0 b 0 1\n\
@@ -42,13 +53,35 @@ fn hand_deck_with_gain(swapped: bool, gain: f64) -> String {
          vsense out probe 0\n\
          vinject fb probe dc 0 ac 1\n\
          iinject 0 probe dc 0 ac 0\n\
-         rdc inn {network_side} 1e10 noisy=0\n\
+         ldc inn {network_side} 1e12\n\
          cf inn {network_side} 1\n\
          cx drive inn 1e-30\n\
          cp inn 0 1e-30\n\
+         * the reset network with the bench's names; each switch a conductance set by en\n\
+         vdd vdd 0 3.3\n\
+         vss vss 0 0\n\
+         vpark park 0 1\n\
+         c1 inn {network_side} 1e-30\n\
+         c2 inn c2out 1e-30\n\
+         xs1 {network_side} inn reset reset_b vdd vss reset_switch\n\
+         xs2 {network_side} c2out join join_b vdd vss feedback_switch\n\
+         xs3 park c2out part part_b vdd vss feedback_switch\n\
+         ereset reset 0 vdd 0 0\n\
+         ereset_b reset_b 0 vdd 0 1\n\
+         ejoin join 0 vdd 0 0\n\
+         ejoin_b join_b 0 vdd 0 1\n\
+         epart part 0 vdd 0 1\n\
+         epart_b part_b 0 vdd 0 0\n\
+         .subckt reset_switch a b en en_b vdd vss\n\
+         bswitch a b i = v(a, b) * v(en, vss) / (v(vdd, vss) * {RESET_OHMS})\n\
+         .ends reset_switch\n\
+         .subckt feedback_switch a b en en_b vdd vss\n\
+         bswitch a b i = v(a, b) * v(en, vss) / (v(vdd, vss) * {CLOSED_OHMS})\n\
+         .ends feedback_switch\n\
          {}",
         bench_control(),
         cpole = 1.0 / (2.0 * PI * POLE1_HZ),
+        per_volt = shift / 3.3,
     )
 }
 
@@ -95,6 +128,47 @@ fn crossover(loop_gain: impl Fn(f64) -> (f64, f64)) -> (f64, f64) {
     (low, 180.0 + loop_gain(low).1)
 }
 
+/// A complex number, for the reset loops' closed form.
+#[derive(Clone, Copy)]
+struct Complex(f64, f64);
+
+impl Complex {
+    fn add(self, other: Complex) -> Complex {
+        Complex(self.0 + other.0, self.1 + other.1)
+    }
+    fn mul(self, other: Complex) -> Complex {
+        Complex(self.0 * other.0 - self.1 * other.1, self.0 * other.1 + self.1 * other.0)
+    }
+    fn inverse(self) -> Complex {
+        let norm = self.0 * self.0 + self.1 * self.1;
+        Complex(self.0 / norm, -self.1 / norm)
+    }
+    fn div(self, other: Complex) -> Complex {
+        self.mul(other.inverse())
+    }
+    fn magnitude(self) -> f64 {
+        self.0.hypot(self.1)
+    }
+}
+
+/// Loop gain of the reset loop: S1 across the feedback capacitance, the grounded capacitance at inn,
+/// the amplifier's pole and its output resistance into the load and the network.
+fn reset_loop(across: f64, grounded: f64) -> impl Fn(f64) -> (f64, f64) {
+    move |frequency: f64| {
+        let omega = 2.0 * PI * frequency;
+        let capacitor = |farads: f64| Complex(0.0, omega * farads).inverse();
+        let feedback = Complex(1.0 / RESET_OHMS, omega * across).inverse();
+        let ground = capacitor(grounded);
+        let network = feedback.add(ground);
+        let load = capacitor(LOAD_F).inverse().add(network.inverse()).inverse();
+        let divider = load.div(load.add(Complex(OUTPUT_OHMS, 0.0)));
+        let beta = ground.div(network);
+        let amplifier = Complex(A0, 0.0).div(Complex(1.0, frequency / POLE1_HZ));
+        let gain = amplifier.mul(divider).mul(beta);
+        (gain.magnitude(), gain.1.atan2(gain.0).to_degrees())
+    }
+}
+
 /// Magnitude and phase in degrees of A0 beta / ((1 + s/p1)(1 + s Ro C)).
 fn two_poles(beta: f64, load: f64) -> impl Fn(f64) -> (f64, f64) {
     move |frequency: f64| {
@@ -106,7 +180,7 @@ fn two_poles(beta: f64, load: f64) -> impl Fn(f64) -> (f64, f64) {
 }
 
 #[test]
-fn probe_gives_the_hand_loop_gain_of_both_loops() {
+fn probe_gives_the_hand_loop_gain_of_every_loop() {
     let (figures, margins) = run("loop_probe_hand", &hand_deck(false));
 
     // follower: beta = 1, the load alone on the output
@@ -114,7 +188,7 @@ fn probe_gives_the_hand_loop_gain_of_both_loops() {
     let a0_db = 20.0 * A0.log10();
     assert!((figures["a0_db"] - a0_db).abs() < 20.0 * 1.01f64.log10(), "a0_db {} against {a0_db} from the closed form", figures["a0_db"]);
     assert!((figures["gbw_hz"] / unity - 1.0).abs() < 0.01, "gbw_hz {} against {unity} from the closed form", figures["gbw_hz"]);
-    assert_eq!(margins.len(), 2, "the bench prints pm_deg once for each loop: {margins:?}");
+    assert_eq!(margins.len(), 4, "the bench prints pm_deg once for each loop: {margins:?}");
     assert!((margins[0] - margin).abs() < 1.0, "follower pm_deg {} against {margin} from the closed form", margins[0]);
 
     // charge amplifier: beta = Cf / (Cf + Cx + Cp), and the series Cf to Cx + Cp loads the output too
@@ -123,6 +197,14 @@ fn probe_gives_the_hand_loop_gain_of_both_loops() {
     let series = cf * (cx + cp) / (cf + cx + cp);
     let (_, margin) = crossover(two_poles(beta, LOAD_F + series));
     assert!((margins[1] - margin).abs() < 1.0, "charge-amplifier pm_deg {} against {margin} from the closed form", margins[1]);
+
+    // reset loops: S1 across C1 with C2 parked at inn (1.1 + 2 + 0.5 pF), then across C1 and C2
+    println!("pm_deg of the four loops: {margins:?}");
+    let (_, margin) = crossover(reset_loop(0.5e-12, 3.6e-12));
+    println!("reset loop at 0.5 pF by the closed form: {margin:.2} deg");
+    assert!((margins[2] - margin).abs() < 1.0, "reset loop pm_deg {} at 0.5 pF against {margin} from the closed form", margins[2]);
+    let (_, margin) = crossover(reset_loop(1e-12, 3.1e-12));
+    assert!((margins[3] - margin).abs() < 1.0, "reset loop pm_deg {} at 1 pF against {margin} from the closed form", margins[3]);
 }
 
 #[test]
@@ -143,5 +225,24 @@ fn loop_off_its_operating_point_is_not_measured() {
 
     // a gain of 210 leaves 4.74 mV, just inside it, and is measured
     let (figures, margins) = run("loop_probe_near_point", &hand_deck_with_gain(false, 210.0));
-    assert!(figures["dc_error_v"] < 5e-3 && figures.contains_key("gbw_hz") && margins.len() == 2, "{figures:?}");
+    assert!(figures["dc_error_v"] < 5e-3 && figures.contains_key("gbw_hz") && margins.len() == 4, "{figures:?}");
+}
+
+#[test]
+fn reset_loop_off_its_operating_point_is_not_measured() {
+    // an offset of 5.2 mV with S1 closed leaves the output 5.30 mV off in both reset loops,
+    // just past the bench's 5 mV, so only the follower and the charge amplifier are measured
+    let (figures, margins) = run("loop_probe_reset_off", &hand_deck_with_shift(false, A0, "reset", 5.2e-3));
+    assert!((figures["dc_error_v"] - 5.30e-3).abs() < 2e-5, "dc_error_v {}", figures["dc_error_v"]);
+    assert_eq!(margins.len(), 2, "{margins:?}");
+
+    // with S2 joined it moves only the loop at 1 pF
+    let (figures, margins) = run("loop_probe_join_off", &hand_deck_with_shift(false, A0, "join", 5.2e-3));
+    assert!((figures["dc_error_v"] - 5.30e-3).abs() < 2e-5, "dc_error_v {}", figures["dc_error_v"]);
+    assert_eq!(margins.len(), 3, "{margins:?}");
+
+    // 4.8 mV leaves 4.90 mV, just inside, and all four loops are measured
+    let (figures, margins) = run("loop_probe_join_near", &hand_deck_with_shift(false, A0, "join", 4.8e-3));
+    assert!((figures["dc_error_v"] - 4.90e-3).abs() < 2e-5, "dc_error_v {}", figures["dc_error_v"]);
+    assert_eq!(margins.len(), 4, "{margins:?}");
 }

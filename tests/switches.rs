@@ -7,7 +7,8 @@
 use std::path::{Path, PathBuf};
 
 use leasizer::gmid::sweep;
-use leasizer::sizing::switches::{self, Corners, Resistor};
+use leasizer::netlist;
+use leasizer::sizing::switches::{self, Corners, Resistor, Switch};
 use leasizer::sizing::{within_factor, Sizes};
 use leasizer::spec;
 
@@ -31,22 +32,37 @@ fn listed(case: &str) -> bool {
 }
 
 fn cell(name: &str) -> PathBuf {
+    // the committed netlist, which design/sizes.toml made
     std::fs::canonicalize(format!("cells/{name}.spice")).unwrap_or_else(|_| panic!("cells/{name}.spice"))
 }
 
-/// Every sized switch at the three levels: met and unlisted, or missed and listed.
+/// Every sized switch at the three levels, and the gate of each switch with a resistor
+/// on its own: met and unlisted, or missed and listed.
 #[test]
 fn predicted_on_resistance_matches_ngspice() {
     let sizes = Sizes::read(Path::new("design/sizes.toml")).unwrap();
     let tt = corners(&["tt"]);
     let entry = &tt.corners[0];
     assert!(!sizes.switches.is_empty(), "design/sizes.toml holds no switch");
+    let mut cases = Vec::new();
     for (name, switch) in &sizes.switches {
-        let cell_name = format!("{name}_switch");
+        cases.push((name.clone(), *switch, cell(&format!("{name}_switch")), format!("{name}_switch")));
+        if switch.resistor.is_some() {
+            // the gate alone, netlisted from the same model
+            let gate = Switch { gate: switch.gate, resistor: None };
+            let circuit = netlist::switch(&format!("{name}_gate"), &gate);
+            let folder = PathBuf::from("target/test-runs");
+            std::fs::create_dir_all(&folder).unwrap();
+            let path = folder.join(format!("{name}_gate.spice"));
+            std::fs::write(&path, netlist::spice::write(&circuit, "written by tests/switches.rs")).unwrap();
+            cases.push((format!("{name}_gate"), gate, std::fs::canonicalize(&path).unwrap(), format!("{name}_gate")));
+        }
+    }
+    for (name, switch, netlist_path, cell_name) in &cases {
         for (level, label) in [(0.2, "0v2"), (1.65, "1v65"), (3.1, "3v1")] {
             let case = format!("{name}_{label}");
             let predicted = switches::on_resistance(entry, switch, level, 3.3).unwrap();
-            let deck = switches::resistance_deck(&entry.0, &cell(&cell_name), &cell_name, level, 3.3);
+            let deck = switches::resistance_deck(&entry.0, netlist_path, cell_name, level, 3.3);
             let simulated = simulate(&format!("switch_{case}"), &deck).expect("ngspice run");
             println!("{case}: predicted {predicted:.4e} ohm, ngspice {simulated:.4e} ohm");
             match within_factor(predicted, simulated, FACTOR) {

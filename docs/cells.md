@@ -9,8 +9,8 @@ Every switch of the channel is a transmission gate between a and b. The feedback
 | Cell | NMOS W / L | PMOS W / L | Resistor |
 |---|---|---|---|
 | feedback_switch | 1.98 um / 0.45 um | 3.96 um / 0.40 um | none |
-| reset_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 18 segments, 0.5 um x 30 um each |
-| sample_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 14 segments, 0.5 um x 5 um each |
+| reset_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 16 segments, 0.5 um x 30 um each |
+| sample_switch | 0.3 um / 0.45 um | 0.3 um / 0.40 um | 13 segments, 0.5 um x 5 um each |
 
 All three have the same ports.
 
@@ -35,7 +35,7 @@ The ring sits 0.6 um from the device's own shapes. That clears pSD.j1 (0.40 um f
 
 Each rhigh segment is one straight GatPoly strip with a head at both ends. PolyRes covers exactly the body of its own strip, so the body length is the segment's l and Magic sees every strip as a separate resistor. Each head holds one square contact placed exactly Rhi.d (0.20 um) from the SalBlock edge, with Cnt.d of poly around it. One SalBlock rectangle covers the bodies of all strips and reaches Sal.c past the outer strips. pSD and nSD are one identical rectangle (Rhi.b), and EXTBlock another, each enclosing all the poly by 0.18 um (Rhi.c, Rhi.e).
 
-The strips stand Gat.b (0.18 um) apart. Metal1 bars join them in series, strips 1 and 2 at the top, 2 and 3 at the bottom, and so on. The bottom head of the first strip takes mid, and the free head of the last strip is b. With an even number of segments, as in both cells, that is the last strip's bottom head.
+The strips stand Gat.b (0.18 um) apart. Metal1 bars join them in series, strips 1 and 2 at the top, 2 and 3 at the bottom, and so on. The bottom head of the first strip takes mid, and the free head of the last strip is b. With an even number of segments, as in reset_switch, that is the last strip's bottom head, and with an odd number, as in sample_switch, its top head.
 
 The block is placed right of the gate tile, 1 um from its NWell, pSD and rings, so it is well out of the ThickGateOx and clears EXTB.c. The bottoms of the block and the tile are aligned. mid runs on Metal2 from the gate's drain column across to the first head, and b is a Metal2 pin over a Via1 on the last head. There is no tap of its own under the block, because the substrate is tied to vss through the NMOS's p+ ring.
 
@@ -52,15 +52,15 @@ One cap_cmim unit, 9 um x 9 um of MIM. The Metal5 bottom plate encloses the MIM 
 
 ## Results
 
-The figures are from `signoff run signoff/channel.toml --only drc,lvs,pex -j 4 -v` on 2026-12-23, on commit f445451 (build/signoff/channel/report.json). DRC, LVS and extraction pass for all four cells. The area is signoff's CELL.area_um2 and the wiring capacitance its CELL.wiring_fF.
+The figures are from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the sizes of issue 8 (16 and 13 segments) in the commit that records them (build/signoff/channel/report.json). DRC, LVS and extraction pass for all four cells. The area is signoff's CELL.area_um2 and the wiring capacitance its CELL.wiring_fF.
 
 | Cell | Size | Area | Wiring capacitance | Extraction |
 |---|---|---|---|---|
 | feedback_switch | 5.71 um x 14.46 um | 82.57 um2 | 4.05 fF | parasitics = "rc" |
-| reset_switch | 18.83 um x 31.22 um | 587.87 um2 | 79.83 fF | parasitics = "rc" |
-| sample_switch | 16.11 um x 9.12 um | 146.92 um2 | 15.77 fF | parasitics = "rc" |
+| reset_switch | 17.47 um x 31.22 um | 545.41 um2 | 71.28 fF | parasitics = "rc" |
+| sample_switch | 15.43 um x 9.12 um | 140.72 um2 | 14.85 fF | parasitics = "rc" |
 | cunit | 10.2 um x 10.2 um | 104.04 um2 | 3.41 fF | parasitics = "c" |
 
-In the extracted reset_switch, 76.9 fF of the 79.83 fF sits on nets inside the resistor chain. LVS compares the resistor sizes after merging the series segments, but not their bodies.
+In the extracted reset_switch, 68.4 fF of the 71.28 fF sits on capacitors that touch a net inside the resistor chain (summed from its extracted netlist). LVS compares the resistor sizes after merging the series segments, but not their bodies.
 
 `leasizer check` finds both rings of each switch closed and contacted.

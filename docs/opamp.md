@@ -48,32 +48,43 @@ The sizing reads the tables' gate capacitance with its overlaps (gate-source and
 
 ## Benches
 
-benches/opamp_loop.sp holds one op-amp with a 10 pF load and a loop-gain probe at its output. The probe injects a voltage and then a current (Middlebrook's double injection), and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The feedback network is switched with `alter` between the follower (Cf shorted) and A1's charge-amplifier loop (Cx = 0.5 pF, Cf = 1 pF, 2 pF from inn to vss). It prints a0_db and gbw_hz from the follower only, and pm_deg once for each loop. It first checks that the output sits within 5 mV of the input at the operating point, and measures no loop gain otherwise, so a wrong operating point fails the rows instead of passing them.
+benches/opamp_loop.sp holds one op-amp with a 10 pF load and a loop-gain probe at its output. The probe injects a voltage and then a current (Middlebrook's double injection), and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The feedback network is switched with `alter` between four loops: the follower (Cf shorted), A1's charge-amplifier loop (Cx = 0.5 pF, Cf = 1 pF, 2 pF from inn to vss), and the reset loop at both settings. In the reset loops the switch cells are in the deck: reset_switch (S1) closed across C1 = 0.5 pF, Cx = 1.1 pF and the 2 pF stray, and C2 either parked on vpark through one feedback_switch (S3, the 0.5 pF setting) or joined across S1 through another (S2, the 1 pF setting). The switches' enables are VCVS copies of vdd whose gains are altered between 0 and 1. A deck parameter such as {vdd} reads as 0 inside .control, which is why the enables are not written as alter of a source's value. The bench prints a0_db and gbw_hz from the follower only, and pm_deg once for each loop. It first checks that the output sits within 5 mV of the input at the operating point, and measures no loop gain otherwise, so a wrong operating point fails the rows instead of passing them. The switches change the DC network and every ac solves its operating point afresh, so the check is repeated before each reset loop.
 
-The charge-amplifier loop takes its DC point from a noiseless 10 GOhm bench resistor across Cf, in place of the plan's 1 TOhm. With 1 TOhm, ngspice's Newton iteration failed at 52 of 141 corner and level points of attempt 6, and its transient fallback cannot settle a time constant of seconds, so it left the output at a rail. With 10 GOhm all 141 converged directly. The resistor's pole with Cf lies at 16 Hz, five decades under the crossover. A first bench with the two loops on two op-amp instances also failed to converge where each loop converged on its own, which is why one instance serves both.
+The DC point of every loop comes from a 1 TH inductor from fb to inn, a short at DC and over 6 TOhm from 1 Hz up. The plan's 1 TOhm resistor across Cf failed ngspice's Newton iteration at 52 of 141 corner and level points of attempt 6, and the transient fallback cannot settle a time constant of seconds, so it left the output at a rail. A 10 GOhm resistor converged at all 141 without the switches, but with S1's rhigh chain in the deck the fallback was needed at every corner and failed at fs_cold. The inductor has no such time constant. A first bench with the two loops on two op-amp instances also failed to converge where each loop converged on its own, which is why one instance serves all four.
 
-tests/loop_probe.rs checks the probe's arithmetic with the bench's own control block around a two-pole VCVS amplifier (80 dB, a pole at 1 kHz, 1 kOhm into 10 pF). The closed-form values are 8.77 MHz and 61.1 degrees for the follower, and the test holds a0_db within 1 %, gbw_hz within 1 % and each pm_deg within 1 degree of them. With the probe inserted the wrong way round, no crossover is found and nothing is printed. With a gain of 190 the DC check refuses the run, and with 210 it passes.
+Two more aids hold the operating point with the switch cells in the deck. A .nodeset starts inn, fb, out and probe at the input level, and rshunt = 1e10 puts 10 GOhm from every node to ground. The shunt is there for the thermal node of each rhigh segment, which the r3_cmc model ties only through its thermal resistance. Without it ngspice found no operating point at ff_cold 2.6 V, at the bench's first op, and at ff_cold 3.1 V for the reset loop at 1 pF. Rerunning the 137 decks of a spec run with and without the shunt moved a0_db by at most 0.13 dB and pm_deg by at most 0.15 degrees, and with it no deck needed the transient fallback (12 did without). Shunts of 1 GOhm and 30 GOhm also converged everywhere.
+
+tests/loop_probe.rs checks the probe's arithmetic with the bench's own control block around a two-pole VCVS amplifier (80 dB, a pole at 1 kHz, 1 kOhm into 10 pF). The closed-form values are 8.77 MHz and 61.1 degrees for the follower, and the test holds a0_db within 1 %, gbw_hz within 1 % and each pm_deg within 1 degree of them. With the probe inserted the wrong way round, no crossover is found and nothing is printed. With a gain of 190 the DC check refuses the run, and with 210 it passes. The same deck has the bench's reset network with each switch a conductance set by its enable (S1 1 MOhm, S2 and S3 1 Ohm), and both reset loops are held within 1 degree of their closed forms. An input offset of 5.2 mV that appears only with S1 closed, or only with S2 joined, stops the bench before the loop it moves, and one of 4.8 mV does not.
 
 benches/opamp_noise.sp prints the follower's input-referred noise density at 1 kHz and 1 MHz (vn_1k, vn_1m), which two stretch rows of our own hold to 100 nV/rtHz and 20 nV/rtHz at every corner.
 
 ## Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, on the schematic (the layout is not drawn yet):
+From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, with the reset loops and the switch cells of issue 8 in opamp_loop, on the schematic (the layout is not drawn yet):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| open_loop_gain | >= 70 dB | 81.33 dB | ff_hot, 0.2 V |
-| open_loop_gain_supply | >= 70 dB | 81.28 dB | ff_hot, 0.2 V, 3.135 V |
+| open_loop_gain | >= 70 dB | 81.31 dB | ff_hot, 0.2 V |
+| open_loop_gain_supply | >= 70 dB | 81.26 dB | ff_hot, 0.2 V, 3.135 V |
 | gbw | >= 5 MHz | 5.606 MHz | ss_hot, 0.2 V |
 | gbw_supply | >= 5 MHz | 5.605 MHz | ss_hot, 0.2 V, 3.135 V |
-| phase_margin | >= 55 deg | 68.63 deg | ff_hot, 1.65 V |
-| phase_margin_supply | >= 55 deg | 68.63 deg | ff_hot, 1.65 V, 3.465 V |
+| phase_margin | >= 55 deg | 68.15 deg | ff_hot, 0.2 V (reset loop, 0.5 pF) |
+| phase_margin_supply | >= 55 deg | 68.13 deg | ff_hot, 0.2 V, 3.135 V (reset loop, 0.5 pF) |
 | gbw_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 5 MHz | 5.580 MHz | ss_hot, 1.4 V |
-| phase_margin_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 55 deg | 65.92 deg | ff_cold, 1.8 V (follower) |
+| phase_margin_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 55 deg | 65.91 deg | ff_cold, 1.8 V (follower) |
 | noise_1k (stretch) | <= 100 nV/rtHz | 123.8 nV/rtHz, 7 of 27 points over | ss_hot, 3.1 V |
 | noise_1m (stretch) | <= 20 nV/rtHz | 25.1 nV/rtHz, 12 of 27 points over | ss_hot, 0.2 V |
 
-The charge-amplifier loop keeps 84 to 88 degrees everywhere, because its feedback factor is 0.29. opamp_loop took 218 s of CPU over its 137 runs (1.6 s each), measured by rerunning signoff's decks with `/usr/bin/time`.
+The least margin of each loop over all 137 runs of that spec run, read from their logs:
+
+| Loop | Least margin | Where | Most |
+|---|---|---|---|
+| follower | 65.91 deg | ff_cold, 1.8 V | 82.60 deg |
+| charge amplifier | 84.50 deg | ff_cold, 1.8 V | 88.24 deg |
+| reset, 0.5 pF | 68.13 deg | ff_hot, 0.2 V, 3.135 V | 79.50 deg |
+| reset, 1 pF | 81.26 deg | ff_hot, 2.935 V, 3.135 V | 85.75 deg |
+
+The charge-amplifier loop keeps 84 to 88 degrees everywhere, because its feedback factor is 0.29. The reset loop at 0.5 pF is weakest where S1 is least, at ff_hot and 0.2 V (docs/switches.md). opamp_loop took 351 s of CPU over its 137 runs (2.6 s each) with the four loops, measured by rerunning that spec run's decks with `/usr/bin/time`, against 218 s before the reset loops joined it.
 
 The noise aims are met at tt and 1.65 V (78 nV/rtHz at 1 kHz, 19.2 nV/rtHz at 1 MHz) but not at the NMOS end or at ss_hot. A quieter second sizing for A1 is left to the noise step, which will show whether the channel needs it.
 

@@ -6,7 +6,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 
 | Finding | Covered by | State |
 |---|---|---|
-| R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower and the charge-amplifier loop; tests/loop_probe.rs holds the probe to a two-pole loop of known closed form within 1 % and 1 degree, and a probe in the wrong sense prints nothing | built for two loops; the reset loop joins with the switch sizing (step 3) |
+| R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
 | R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice | rows built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows); prediction in step 3 |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
 | R4, fast drive edge pulls inn below ground | lowest and highest inn printed by each channel bench, a bench test holding them within 0.1 V of the rails, the 100 ns case kept as a listed INL case | step 4 |
@@ -29,12 +29,12 @@ This is our table of the faults found in the plan, with the test or run that cov
 
 | Finding | Covered by | State |
 |---|---|---|
-| R12, the reset switch sets the reset loop's margin | the reset loop in opamp_loop and S1's sweep with the switch sizing | step 3, switches |
+| R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um; the unit in design/channel.toml is still 9 um, and channel_gain's cx_error_pct | step 4 |
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's own noise stretch rows (noise_1k, noise_1m) run in every sign-off, and their unmet figures are in docs/opamp.md | in force |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside; channel_idd's bias figure | op-amp built; channel in step 4 |
-| R17, A1's noise past 500 uV whatever S1 | noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); the switch and channel parts in steps 3 to 5 |
+| R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
 
 ## Second review
 
@@ -44,4 +44,4 @@ The three cases were read against the plan and the arithmetic of each was recomp
 |---|---|---|---|
 | 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl* |
 | 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel:spec:cx_recovery_calibrated* |
-| 3, no limit on stray capacitance at inn | A noise gain of 4.7 at Cf = 0.45 pF means 1.665 pF at inn. 2 pF of pad and wire more raises A1's frozen noise from 250 uV to about 550 uV with a small S1, past 500 uV, and lowers the reset loop's pole, which costs phase margin. | The largest stray capacitance at inn is agreed with the instrument group and stated in the datasheet, and it is connected from inn to vss in the channel benches and in opamp_loop's charge-amplifier and reset loops. Until a figure is agreed, the benches carry the case's 2 pF. | built in opamp_loop's charge-amplifier loop (2 pF from inn to vss, 84 to 88 degrees); still open for the reset loop (channel:spec:phase_margin), the channel benches (channel:spec:output_noise*) and handover:datasheet |
+| 3, no limit on stray capacitance at inn | A noise gain of 4.7 at Cf = 0.45 pF means 1.665 pF at inn. 2 pF of pad and wire more raises A1's frozen noise from 250 uV to about 550 uV with a small S1, past 500 uV, and lowers the reset loop's pole, which costs phase margin. | The largest stray capacitance at inn is agreed with the instrument group and stated in the datasheet, and it is connected from inn to vss in the channel benches and in opamp_loop's charge-amplifier and reset loops. Until a figure is agreed, the benches carry the case's 2 pF. | built in opamp_loop's charge-amplifier loop (2 pF from inn to vss, 84 to 88 degrees) and in its reset loops (2 pF with Cx = 1.1 pF, 68.13 degrees or more); still open for the channel benches (channel:spec:output_noise*) and handover:datasheet |
