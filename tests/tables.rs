@@ -641,14 +641,14 @@ fn decks_name_the_corner_and_drive_each_polarity() {
     assert!(deck.contains(".lib cornerMOShv.lib mos_sf\n"), "{deck}");
     assert!(deck.contains(".temp -40\n"));
     assert!(deck.contains("egate gp 0 g 0 -1\n"));
-    assert!(deck.contains("xm12 d12 gp 0 b12 sg13_hv_pmos w=10u l=0.6u ng=1 m=1\n"));
-    assert!(deck.contains("vd12 d12 0 -1.65\nvb12 b12 0 2\n"));
+    assert!(deck.contains("xm63 d63 gp 0 b63 sg13_hv_pmos w=10u l=0.6u ng=1 m=1\n"));
+    assert!(deck.contains("vd63 d63 0 -1.65\nvb63 b63 0 2\n"));
     assert!(deck.contains("dc vgs 0 3.3 0.01\n"));
 
     let deck = sweep::deck(&job(sweep::DEVICES[0], "ff_hot"), &plan);
     assert!(deck.contains(".lib cornerMOShv.lib mos_ff\n") && deck.contains(".temp 85\n"));
-    assert!(deck.contains("xm6 d6 g 0 b6 sg13_hv_nmos w=10u l=0.6u ng=1 m=1\nvd6 d6 0 0.3\nvb6 b6 0 -2\n"), "{deck}");
-    assert_eq!(deck.matches("sg13_hv_nmos w=10u").count(), 12);
+    assert!(deck.contains("xm28 d28 g 0 b28 sg13_hv_nmos w=10u l=0.6u ng=1 m=1\nvd28 d28 0 0.3\nvb28 b28 0 -2\n"), "{deck}");
+    assert_eq!(deck.matches("sg13_hv_nmos w=10u").count(), 63);
 }
 
 /// wrdata output of one NMOS at one bias, with ID rising from 1 pA.

@@ -36,6 +36,8 @@ pub struct Point {
     /// flicker drain-noise density at 1 Hz and at 1 MHz, A^2/Hz per um
     pub sfl_1hz_w: f64,
     pub sfl_1mhz_w: f64,
+    /// body transconductance over gm
+    pub gmb_gm: f64,
 }
 
 /// Straight-line interpolation from y0 (t = 0) to y1 (t = 1).
@@ -57,6 +59,7 @@ impl Point {
             sth_w: row.sth / width_um,
             sfl_1hz_w: row.sfl_1hz / width_um,
             sfl_1mhz_w: row.sfl_1mhz / width_um,
+            gmb_gm: row.gmb / row.gm,
         }
     }
 
@@ -74,7 +77,16 @@ impl Point {
             sth_w: lerp(a.sth_w, b.sth_w, t),
             sfl_1hz_w: lerp(a.sfl_1hz_w, b.sfl_1hz_w, t),
             sfl_1mhz_w: lerp(a.sfl_1mhz_w, b.sfl_1mhz_w, t),
+            gmb_gm: lerp(a.gmb_gm, b.gmb_gm, t),
         }
+    }
+
+    /// As between, with gm/gds interpolated on a log scale: near the edge of saturation
+    /// it changes by decades between two stored VDS.
+    fn between_in_bias(a: &Point, b: &Point, t: f64) -> Point {
+        let mut point = Point::between(a, b, t);
+        point.gm_gds = lerp(a.gm_gds.ln(), b.gm_gds.ln(), t).exp();
+        point
     }
 }
 
@@ -350,5 +362,62 @@ impl Table {
     pub fn triode_vsb_top(&self) -> Option<f64> {
         let lengths = self.lengths();
         self.triode_vsbs(*lengths.first()?).last().copied()
+    }
+}
+
+impl Table {
+    /// The stored VDS or VSB values of the curves at a stored length, rising.
+    fn stored_biases(&self, length_um: f64, pick: fn(&Curve) -> f64) -> Vec<f64> {
+        let mut values: Vec<f64> = self.curves.iter().filter(|curve| curve.has_length(length_um)).map(pick).collect();
+        values.sort_by(f64::total_cmp);
+        values.dedup_by(|a, b| (*a - *b).abs() < SAME);
+        values
+    }
+
+    /// The stored VDS and VSB around a bias, with the place between each pair.
+    fn bias_brackets(&self, length_um: f64, vds: f64, vsb: f64) -> Result<[(f64, f64, f64); 2], String> {
+        let (lower, _, _) = self.length_bracket(length_um)?;
+        let mut brackets = [(0.0, 0.0, 0.0); 2];
+        for (index, (name, value, pick)) in
+            [("VDS", vds, (|curve: &Curve| curve.vds) as fn(&Curve) -> f64), ("VSB", vsb, |curve: &Curve| curve.vsb)]
+                .into_iter()
+                .enumerate()
+        {
+            let stored = self.stored_biases(lower, pick);
+            let (below, above, t) = bracket(&stored, value, SAME).ok_or_else(|| {
+                format!("{}: {name} {value} V is outside the swept {:?} V", self.label(), stored)
+            })?;
+            brackets[index] = (stored[below], stored[above], t);
+        }
+        Ok(brackets)
+    }
+
+    /// The point at any VDS and VSB inside the swept ranges, interpolated between the four
+    /// stored curves around them (gm/gds on a log scale), as a device in a circuit sits.
+    pub fn operating(&self, length_um: f64, vds: f64, vsb: f64, bias: Bias) -> Result<Point, String> {
+        let [(vds_low, vds_high, s), (vsb_low, vsb_high, u)] = self.bias_brackets(length_um, vds, vsb)?;
+        let at_vsb = |vsb: f64| -> Result<Point, String> {
+            let low = self.lookup(length_um, vds_low, vsb, bias)?;
+            let high = self.lookup(length_um, vds_high, vsb, bias)?;
+            Ok(Point::between_in_bias(&low, &high, s))
+        };
+        Ok(Point::between_in_bias(&at_vsb(vsb_low)?, &at_vsb(vsb_high)?, u))
+    }
+
+    /// Drain current of a device of width_um at a VGS, VDS and VSB inside the swept ranges,
+    /// interpolated in L, VDS and VSB; zero below the first swept VGS of a curve.
+    pub fn current(&self, width_um: f64, length_um: f64, vds: f64, vsb: f64, vgs: f64) -> Result<f64, String> {
+        let (lower, upper, t) = self.length_bracket(length_um)?;
+        let [(vds_low, vds_high, s), (vsb_low, vsb_high, u)] = self.bias_brackets(length_um, vds, vsb)?;
+        let at = |length: f64, vds: f64, vsb: f64| -> Result<f64, String> {
+            let curve = self.stored_curve(length, vds, vsb)?;
+            if vgs < curve.rows[0].vgs {
+                return Ok(0.0);
+            }
+            Ok(curve.at(Bias::Vgs(vgs), self.width_um).map_err(|error| format!("{}: {error}", self.label()))?.id_w)
+        };
+        let at_length = |vds: f64, vsb: f64| -> Result<f64, String> { Ok(lerp(at(lower, vds, vsb)?, at(upper, vds, vsb)?, t)) };
+        let at_vsb = |vsb: f64| -> Result<f64, String> { Ok(lerp(at_length(vds_low, vsb)?, at_length(vds_high, vsb)?, s)) };
+        Ok(lerp(at_vsb(vsb_low)?, at_vsb(vsb_high)?, u) * width_um)
     }
 }

@@ -16,8 +16,8 @@ use crate::spec::Corner;
 pub const WIDTH_UM: f64 = 10.0;
 pub const VGS_STEP: f64 = 0.01;
 pub const VGS_TOP: f64 = 3.3;
-pub const VDS: [f64; 4] = [0.1, 0.3, 0.8, 1.65];
-pub const VSB: [f64; 3] = [0.0, 1.0, 2.0];
+pub const VDS: [f64; 9] = [0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.8, 1.65];
+pub const VSB: [f64; 7] = [0.0, 0.2, 0.4, 0.7, 1.0, 1.5, 2.0];
 
 /// Each curve starts at the first VGS where ID reaches this (A, for the 10 um
 /// device). Below it the model's currents are numerical noise, and gm can come

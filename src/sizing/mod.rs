@@ -5,6 +5,7 @@
 //! Miller capacitors are sized for the GBW target from the lower input-pair gm
 //! at the GBW corner.
 
+pub mod predict;
 pub mod reset;
 pub mod switches;
 
@@ -96,6 +97,8 @@ pub struct Sizes {
     pub miller_side: i32,
     /// Each switch by its name in the design file.
     pub switches: BTreeMap<String, switches::Switch>,
+    /// Predicted op-amp figures by condition, such as tt_1v65.
+    pub predictions: BTreeMap<String, predict::Recorded>,
 }
 
 /// The widest finger; the kit's hv models hold up to 10 um.
@@ -190,7 +193,7 @@ pub fn size(targets: &Targets, tables: &Path) -> Result<Sizes, String> {
         return Err("the [opamp] targets name no input_pair".into());
     }
     let each = gm_least / (2.0 * std::f64::consts::PI * targets.gbw_hz) / 2.0;
-    Ok(Sizes { devices, miller_side: mim_side(each), switches: BTreeMap::new() })
+    Ok(Sizes { devices, miller_side: mim_side(each), switches: BTreeMap::new(), predictions: BTreeMap::new() })
 }
 
 fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
@@ -242,6 +245,20 @@ impl Sizes {
                 );
             }
         }
+        for (key, recorded) in &self.predictions {
+            let _ = write!(
+                text,
+                "\n[predictions.{key}]\ncorner = \"{}\"\nvdd = {}\nvin = {}\n",
+                recorded.corner, recorded.vdd, recorded.vin
+            );
+            let prediction = &recorded.prediction;
+            let _ = writeln!(text, "gain_vv = {:.4e}", prediction.gain);
+            let _ = writeln!(text, "gbw_hz = {:.4e}", prediction.gbw_hz);
+            let _ = writeln!(text, "phase_margin_deg = {:.2}", prediction.phase_margin_deg);
+            let _ = writeln!(text, "white_noise_v_rthz = {:.4e}", prediction.white_v);
+            let _ = writeln!(text, "flicker_corner_hz = {:.4e}", prediction.flicker_corner_hz);
+            let _ = writeln!(text, "quiescent_a = {:.4e}", prediction.quiescent_a);
+        }
         text
     }
 
@@ -258,6 +275,21 @@ impl Sizes {
             opamp: OpampFile,
             #[serde(default)]
             switches: BTreeMap<String, SwitchFile>,
+            #[serde(default)]
+            predictions: BTreeMap<String, PredictionFile>,
+        }
+        #[derive(Deserialize)]
+        #[serde(deny_unknown_fields)]
+        struct PredictionFile {
+            corner: String,
+            vdd: f64,
+            vin: f64,
+            gain_vv: f64,
+            gbw_hz: f64,
+            phase_margin_deg: f64,
+            white_noise_v_rthz: f64,
+            flicker_corner_hz: f64,
+            quiescent_a: f64,
         }
         #[derive(Deserialize)]
         #[serde(deny_unknown_fields)]
@@ -313,7 +345,22 @@ impl Sizes {
             };
             switches.insert(name, switches::Switch { gate, resistor });
         }
-        Ok(Sizes { devices, miller_side: nm(file.opamp.miller_side_um), switches })
+        let predictions = file
+            .predictions
+            .into_iter()
+            .map(|(key, entry)| {
+                let prediction = predict::Prediction {
+                    gain: entry.gain_vv,
+                    gbw_hz: entry.gbw_hz,
+                    phase_margin_deg: entry.phase_margin_deg,
+                    white_v: entry.white_noise_v_rthz,
+                    flicker_corner_hz: entry.flicker_corner_hz,
+                    quiescent_a: entry.quiescent_a,
+                };
+                (key, predict::Recorded { corner: entry.corner, vdd: entry.vdd, vin: entry.vin, prediction })
+            })
+            .collect();
+        Ok(Sizes { devices, miller_side: nm(file.opamp.miller_side_um), switches, predictions })
     }
 }
 
