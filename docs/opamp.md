@@ -58,6 +58,20 @@ tests/loop_probe.rs checks the probe's arithmetic with the bench's own control b
 
 benches/opamp_noise.sp prints the follower's input-referred noise density at 1 kHz and 1 MHz (vn_1k, vn_1m), which two stretch rows of our own hold to 100 nV/rtHz and 20 nV/rtHz at every corner.
 
+benches/opamp_offset.sp sweeps the follower's input from 0.2 V to 3.1 V in 50 mV steps and prints the offset v(out) - v(inp) at 1.65 V (vos), at 0.2 V (vos_low) and at 3.1 V (vos_high). It also prints vos_step, the largest of the three differences between those levels, and vos_range, the highest minus the lowest offset over the whole sweep. The small steps serve convergence. Solved on its own at tt, the 3.1 V point failed both gmin steppings in ngspice and needed source stepping. In 50 mV steps every point after the first starts from its neighbour, and in the sign-off run below only the first point of each run needed gmin stepping. At tt the sweep at reltol = 1e-4 agrees with one at 1e-6 within 1 uV. A failed point ends a DC sweep, so each figure is printed only when its level was reached, and vos_step and vos_range only when all 59 points were. A missing level therefore fails its row instead of reading as zero. In scratch decks, a sweep cut at 2.0 V printed only vos_low and vos, a sweep that failed at its first point printed nothing, and ngspice kept the points before a failed one.
+
+The offset is judged by three rows, all stretch rows that gate nothing:
+
+| Row | Figure | Runs | Bar |
+|---|---|---|---|
+| offset_3sigma (locked) | vos | 40 fixed-seed mismatch samples at tt | 3 sigma about the mean within 3 mV |
+| offset_systematic (own) | vos | tt, no mismatch | within 1 mV either way |
+| offset_step (own) | vos_step | the same 40 samples | at most 2 mV in every sample |
+
+The systematic bar is a third of the 3 mV, so that mismatch keeps the rest. The step bar comes from the INL limit of 2.9 mV (0.1 % of 2.9 V). Where the offset steps from one input pair's value to the other's, the end-point line is off by the step times the share of the range on the far side of the hand-over. The second review's case 1 places the hand-over at 2.3 V, 0.72 of the way up, where a 5 mV step left 3.62 mV. We give the offset step half of the INL limit, because the channel's own nonlinearity needs the rest, and 1.45 mV / 0.72 allows a 2 mV step.
+
+benches/opamp_psrr.sp drives vdd with 1 V ac and prints psrr_db = -20 log10 |v(out)| at 1 kHz, so a good rejection is a large positive number. The input is held at vcm with no ac. The deck sets vcm = 1.65 V for the locked row psrr, which has no levels, and our own stretch row psrr_levels runs it at 0.2 V and 3.1 V, where only one input pair conducts. Both rows ask for 60 dB at every corner. The bench first checks that the output sits within 5 mV of its input at the operating point, because an output stuck at a rail would show a large rejection. A .nodeset starts the output at vcm, since from ngspice's own start the operating point at ss_cold and 1.65 V needed the transient fallback. The 10 uA reference is an ideal source from vdd in this bench, so the reference's own supply dependence is left to the channel.
+
 ## Results
 
 From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, with the reset loops and the switch cells of issue 8 in opamp_loop, on the schematic (the layout is not drawn yet):
@@ -87,6 +101,43 @@ The least margin of each loop over all 137 runs of that spec run, read from thei
 The charge-amplifier loop keeps 84 to 88 degrees everywhere, because its feedback factor is 0.29. The reset loop at 0.5 pF is weakest where S1 is least, at ff_hot and 0.2 V (docs/switches.md). opamp_loop took 351 s of CPU over its 137 runs (2.6 s each) with the four loops, measured by rerunning that spec run's decks with `/usr/bin/time`, against 218 s before the reset loops joined it.
 
 The noise aims are met at tt and 1.65 V (78 nV/rtHz at 1 kHz, 19.2 nV/rtHz at 1 MHz) but not at the NMOS end or at ss_hot. A quieter second sizing for A1 is left to the noise step, which will show whether the channel needs it.
+
+The offset and supply-rejection rows come from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23 at commit 9d1bbf9, on the schematic. All five are stretch rows and gate nothing.
+
+| Row | Bar | Figure | Where | State |
+|---|---|---|---|---|
+| offset_3sigma | 3 sigma about the mean within 3 mV | -2.37 mV to +2.01 mV (mean -0.18 mV, sigma 0.73 mV) | tt, 40 samples | met |
+| offset_systematic (own) | within 1 mV either way | -0.193 mV | tt, no mismatch | met |
+| offset_step (own) | <= 2 mV in every sample | 2.42 mV, 1 of 40 samples over | tt, sample 38 | missed |
+| psrr | >= 60 dB | 80.73 dB | ss_hot, 1.65 V | met |
+| psrr_levels (own) | >= 60 dB | 80.09 dB | ss_hot, 0.2 V | met |
+
+Signoff's table gives +2.01 mV as the worst of offset_3sigma, the upper end of mean plus or minus 3 sigma, and -2.37 mV as its least. The lower end is the larger offset, and both are inside 3 mV.
+
+The offset step misses our own 2 mV aim in one sample. Sample 38 reads +0.39 mV at 0.2 V, +0.03 mV at 1.65 V and -2.03 mV at 3.1 V, so its step lies between the two input pairs. The next largest steps are 1.97 mV (sample 6) and 1.93 mV (sample 39), and the mean step is 0.80 mV. Over the 40 samples sigma is 0.78 mV at 0.2 V, where only the PMOS pair conducts, and 1.12 mV at 3.1 V, where only the NMOS pair does. The NMOS pair (60 um by 2 um) has less than half the PMOS pair's area (150 um by 2 um), and it sets the step. vos_range, the offset's full range over the 50 mV sweep, exceeds vos_step by at most 63 uV in any sample, so the three levels catch the offset's level dependence at tt. We have not resized the op-amp for this aim. The INL row itself, with each sample's offset added to the channel_inl points, waits for the channel.
+
+PSRR at 1 kHz over every corner and level of the same run (psrr at 1.65 V, psrr_levels at 0.2 V and 3.1 V):
+
+| Corner | 0.2 V | 1.65 V | 3.1 V |
+|---|---|---|---|
+| tt | 82.06 dB | 83.15 dB | 84.13 dB |
+| ss_hot | 80.09 dB | 80.73 dB | 82.10 dB |
+| ss_cold | 82.67 dB | 82.82 dB | 84.30 dB |
+| ff_hot | 80.52 dB | 84.90 dB | 81.13 dB |
+| ff_cold | 84.31 dB | 86.22 dB | 86.14 dB |
+| sf_hot | 80.85 dB | 82.14 dB | 81.91 dB |
+| sf_cold | 83.65 dB | 83.83 dB | 85.20 dB |
+| fs_hot | 80.53 dB | 83.50 dB | 82.87 dB |
+| fs_cold | 83.48 dB | 84.44 dB | 85.42 dB |
+
+The rejection follows the loop gain. A scratch run of the bench at tt and 1.65 V gave 96.3 dB at 10 Hz, 83.2 dB at 1 kHz, 63.4 dB at 10 kHz and 23.4 dB at 1 MHz, so it falls by 20 dB a decade from a few hundred hertz on.
+
+Rerunning that run's decks with `/usr/bin/time` gave the CPU time (user and system) of each bench over all its runs:
+
+| Bench | Runs | CPU time | Each |
+|---|---|---|---|
+| opamp_offset | 41 (tt, and 40 samples at tt) | 17.0 s | 0.41 s |
+| opamp_psrr | 27 (9 corners, 3 levels) | 12.3 s | 0.46 s |
 
 Supply current of one op-amp, with its 10 uA reference, from scratch runs of the follower on cells/opamp.spice (attempt 9):
 

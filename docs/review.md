@@ -23,7 +23,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | capacitor-only cells extracted with parasitics = "c" | cunit in signoff/channel.toml, whose pex passes in CI | built |
 | signed step in the gain formula | channel_gain and the Verilog-A model's gain against the transistor channel | step 4 |
 | tables sweep VSB to 2 V | the table sweep decks (VSB of 0 V, 1 V and 2 V, docs/gmid.md) | built |
-| largest offset step over the 40 samples recorded beside the INL figure | opamp_offset over 40 samples | step 8 |
+| largest offset step over the 40 samples recorded beside the INL figure | opamp_offset's vos_step over the 40 samples, judged by our own stretch row offset_step (2 mV in every sample, from half the INL limit) | op-amp part built on the schematic, 2.42 mV at sample 38, over the 2 mV aim (docs/opamp.md); beside the INL figure once channel_inl exists (step 4) |
 
 ## Review of the op-amp, switch and channel steps
 
@@ -32,7 +32,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um; the unit in design/channel.toml is still 9 um, and channel_gain's cx_error_pct | step 4 |
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
-| R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's own noise stretch rows (noise_1k, noise_1m) run in every sign-off, and their unmet figures are in docs/opamp.md | in force |
+| R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside; channel_idd's bias figure | op-amp built; channel in step 4 |
 | R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
 
