@@ -1,0 +1,127 @@
+//! The arithmetic of benches/opamp_offset.sp: its own control block around a
+//! behavioural follower whose offset is set at each level, so that the largest step is
+//! known and can be placed between any two of the three levels.
+
+use std::collections::HashMap;
+use std::path::PathBuf;
+use std::process::Command;
+
+fn bench_control() -> String {
+    let bench = std::fs::read_to_string("benches/opamp_offset.sp").expect("benches/opamp_offset.sp");
+    let start = bench.find(".option").expect("the bench has an .option line before its control block");
+    bench[start..].to_string()
+}
+
+/// The follower's offset as an expression of its input.
+fn run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
+    let deck = format!(
+        "* offset bench with a behavioural follower\n\
+         vdd vdd 0 3.3\n\
+         vin inp 0 dc 1.65\n\
+         bamp out 0 v = v(inp) + {offset}\n\
+         {}",
+        bench_control()
+    );
+    let folder = PathBuf::from("target/test-runs").join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let mut figures = HashMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        if let Ok(value) = value.trim().parse::<f64>() {
+            figures.insert(name.trim().to_string(), value);
+        }
+    }
+    (figures, text)
+}
+
+/// Offsets of 'low' under 1 V, 'middle' up to 2.5 V and 'high' above.
+fn levels(low: &str, middle: &str, high: &str) -> String {
+    format!("(v(inp) < 1 ? {low} : (v(inp) < 2.5 ? {middle} : {high}))")
+}
+
+fn near(value: f64, expected: f64) -> bool {
+    (value - expected).abs() < 1e-7
+}
+
+#[test]
+fn largest_step_is_found_between_any_two_levels() {
+    // 0, 1 mV, -2 mV: the step from 1.65 V to 3.1 V is the largest
+    let (figures, text) = run("offset_step_top", &levels("0", "1m", "-2m"));
+    assert!(near(figures["vos_low"], 0.0) && near(figures["vos"], 1e-3) && near(figures["vos_high"], -2e-3), "{text}");
+    assert!(near(figures["vos_step"], 3e-3), "vos_step {} against 3 mV", figures["vos_step"]);
+
+    // -3 mV, 0, -1 mV: the step from 0.2 V to 1.65 V is the largest
+    let (figures, _) = run("offset_step_low", &levels("-3m", "0", "-1m"));
+    assert!(near(figures["vos_step"], 3e-3), "vos_step {} against 3 mV", figures["vos_step"]);
+
+    // 0, 1.5 mV, 3 mV: the ends differ most
+    let (figures, _) = run("offset_step_ends", &levels("0", "1.5m", "3m"));
+    assert!(near(figures["vos_step"], 3e-3), "vos_step {} against 3 mV", figures["vos_step"]);
+    assert!(near(figures["vos_range"], 3e-3), "vos_range {} against 3 mV", figures["vos_range"]);
+}
+
+#[test]
+fn sweep_that_stops_short_prints_no_top_figures() {
+    // the follower cannot be solved above 3.0 V, so the sweep ends there
+    let (figures, text) = run("offset_short", "1m * ln(3.0 - v(inp))");
+    assert!(figures.contains_key("vos_low") && figures.contains_key("vos"), "{text}");
+    assert!(!figures.contains_key("vos_high") && !figures.contains_key("vos_step"), "{figures:?}");
+    assert!(text.contains("the sweep did not reach 3.1 V"));
+}
+
+/// benches/opamp_psrr.sp around a behavioural follower that passes k of the supply's
+/// ac to its output and sits `offset` volts off its input.
+fn psrr_run(name: &str, k: f64, offset: f64) -> (HashMap<String, f64>, String) {
+    let bench = std::fs::read_to_string("benches/opamp_psrr.sp").expect("benches/opamp_psrr.sp");
+    let start = bench.find(".option").expect("the bench has an .option line before its control block");
+    let deck = format!(
+        "* psrr bench with a behavioural follower\n\
+         vdd vdd 0 dc 3.3 ac 1\n\
+         vin inp 0 dc 1.65 ac 0\n\
+         bamp out 0 v = v(inp) + {offset} + {k} * (v(vdd) - 3.3)\n\
+         {}",
+        &bench[start..]
+    );
+    let folder = PathBuf::from("target/test-runs").join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let mut figures = HashMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        if let Ok(value) = value.trim().parse::<f64>() {
+            figures.insert(name.trim().to_string(), value);
+        }
+    }
+    (figures, text)
+}
+
+#[test]
+fn psrr_is_the_supply_to_output_rejection() {
+    // 1 mV of the supply's 1 V at the output is 60 dB, 10 mV is 40 dB
+    let (figures, text) = psrr_run("psrr_60db", 1e-3, 0.0);
+    assert!((figures["psrr_db"] - 60.0).abs() < 1e-3, "{text}");
+    let (figures, _) = psrr_run("psrr_40db", 1e-2, 0.0);
+    assert!((figures["psrr_db"] - 40.0).abs() < 1e-3, "psrr_db {}", figures["psrr_db"]);
+}
+
+#[test]
+fn psrr_off_its_operating_point_is_not_measured() {
+    // 5.2 mV off the input is just past the bench's 5 mV, and 4.8 mV just inside
+    let (figures, text) = psrr_run("psrr_off", 1e-3, 5.2e-3);
+    assert!((figures["dc_error_v"] - 5.2e-3).abs() < 1e-7 && !figures.contains_key("psrr_db"), "{text}");
+    let (figures, text) = psrr_run("psrr_near", 1e-3, 4.8e-3);
+    assert!((figures["dc_error_v"] - 4.8e-3).abs() < 1e-7 && figures.contains_key("psrr_db"), "{text}");
+}

@@ -9,7 +9,7 @@ leasizer is written in Rust. It builds gm/ID tables of both hv devices from ngsp
     make          # gm/ID tables into build/tables/, op-amp and switch sizes into design/sizes.toml, netlists into cells/ and layouts into build/gds/
     make test     # the tables, the Rust tests, then leasizer's own layout checks on the built GDS
 
-Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp and the switches from them, `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
+Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp and the switches from them and predicts the op-amp's gain, GBW, phase margin, noise and supply current (docs/opamp.md), `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
 
 ## Sign-off
 

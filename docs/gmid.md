@@ -5,13 +5,15 @@ leasizer sizes the op-amp and the switches from the kit's own device models, rea
 | Swept | Values |
 |---|---|
 | VGS | 0 V to 3.3 V in 10 mV steps |
-| VDS | 0.1 V, 0.3 V, 0.8 V, 1.65 V |
-| VSB | 0 V, 1 V, 2 V (the input pairs reach 2 V at the ends of the range) |
+| VDS | 0.1 V, 0.2 V, 0.25 V, 0.3 V, 0.35 V, 0.4 V, 0.5 V, 0.8 V, 1.65 V |
+| VSB | 0 V, 0.2 V, 0.4 V, 0.7 V, 1 V, 1.5 V, 2 V (the input pairs reach 2 V at the ends of the range) |
 | L | 0.45 um (NMOS) or 0.40 um (PMOS), 0.6, 0.8, 1, 1.5, 2, 3 and 5 um |
 | W | 10 um, one finger |
 | corner | the nine of the specification, process and temperature |
 
-`make tables` writes build/tables/DEVICE_CORNER.tbl and build/tables/triode.txt. Each device, corner and length is one deck with a device for each VDS and VSB on a common gate source (144 decks in all). Every deck runs in its own folder under build/tables/runs, with the kit's .spiceinit beside it, in one ngspice process on one thread, and the runs share the cores. On 2026-12-22 on this machine `make tables` took 5.5 s wall and 30 s of CPU on 8 cores, and 14 s wall on two (`taskset -c 0,1 make tables`).
+`make tables` writes build/tables/DEVICE_CORNER.tbl and build/tables/triode.txt. Each device, corner and length is one deck with a device for each VDS and VSB (63 of them) on a common gate source, 144 decks in all. Every deck runs in its own folder under build/tables/runs, with the kit's .spiceinit beside it, in one ngspice process on one thread, and the runs share the cores. On 2026-12-23 on this machine `make tables` took 21 s wall and 108 s of CPU on 8 cores, and `leasizer tables` alone took 67 s wall and 125 s of CPU on two (`taskset -c 0,1`). The tables fill 419 MB and their runs 616 MB, all under build/.
+
+The VDS steps are dense from 0.2 V to 0.5 V, because the folding sources and cascodes of the op-amp sit there, at the edge of saturation, where gm/gds changes by a decade or more between 0.3 V and 0.8 V. The VSB steps are dense below 1 V, where the body effect bends most. No curve is swept above 1.65 V, because at 3.2 V the short PMOS at ff_hot gives a negative gm from leakage near the floor of the curve.
 
 ## Table format
 
@@ -34,7 +36,9 @@ Each curve starts at the first VGS where ID reaches 1 pA. Below that the model's
 
 A lookup names the table, a length inside the swept range, a stored VDS and VSB, and the bias as gm/ID, VGS or ID/W. Along the curves of the two swept lengths around the query, it takes the two stored rows around the bias and interpolates linearly between them. By gm/ID it uses the branch from the greatest gm/ID up to 3.3 V, which is the one that sizing needs. It then interpolates linearly in L between the two results. A length, VGS or gm/ID outside the swept range fails with a message, and so does a VDS or VSB that was not swept.
 
-It returns gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg), cgg/W, VGS, vth, vdsat and the three noise densities per um of width. `leasizer lookup` prints one point:
+To place a device in a circuit, `Table::operating` also takes a VDS and VSB between the stored ones. It looks up the four stored curves around them and interpolates linearly, except gm/gds, which is interpolated on a log scale. `Table::current` gives the drain current at a VGS the same way, and zero below the first swept VGS of a curve. A VDS or VSB outside the swept range fails. The op-amp's predictions (docs/opamp.md) use both.
+
+It returns gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg), cgg/W, VGS, vth, vdsat, the three noise densities per um of width and gmb/gm. `leasizer lookup` prints one point:
 
     leasizer lookup --table build/tables/sg13_hv_nmos_tt.tbl --length 1 --vds 0.8 --gm-id 15
 
@@ -89,6 +93,8 @@ The Rust tests read reduced tables in tests/cases/tables (tt, L = 1 um and 1.5 u
 | noise_densities_match_a_noise_simulation | drain noise at 1 Hz and 1 MHz within 10 % of ngspice's .noise |
 | on_resistance_of_* | the law within 10 % of ngspice at 10 mV for W = 10 um, and within 20 % for W = 2 um, at L = 1.25 um, VGS = 2 V, VSB = 1 V |
 | missing, garbled, short and empty tables, sweep outputs and decks | each fails with a message |
+
+tests/predictions.rs holds the lookup between stored biases to ngspice at one point near the edge of saturation (NMOS, 10 um x 5 um, VGS 0.9 V, VDS 0.255 V, VSB 0.25 V at tt), ID within 3 % and gm/gds within 15 %. At VDS 0.295 V, where a swapped VDS edge would read, ngspice gives gm/gds twice as high, and at VSB 0.35 V ID 19 % lower. In the run of `cargo test --release --test predictions -- --nocapture` on 2026-12-23 the lookup gave ID 5.617 uA against 5.554 uA and gm/gds 29.10 against 29.56. A VDS or VSB past the swept range fails there too.
 
 In the run of `cargo test --release --test tables -- --nocapture --test-threads 1` for this note, the second simulations gave:
 

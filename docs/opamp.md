@@ -46,6 +46,30 @@ A gain of 76 dB needs about six times the output resistance at p2b that 1.5 um t
 
 The sizing reads the tables' gate capacitance with its overlaps (gate-source and gate-drain, docs/gmid.md), so gm/(2 pi cgg) is not read high. The gate-bulk overlap is not in the tables.
 
+## Predictions
+
+`leasizer size` also predicts what the sized op-amp will do, from the tables alone, and writes it into design/sizes.toml as [predictions.tt_1v65] (tt, 3.3 V, 1.65 V in) and [predictions.ss_hot_3v1] (ss_hot, 3.3 V, 3.1 V in, the top input level of design review R2). The model first places every device. The diode stacks set vref, the cascode gates and the class-AB gate voltages. The current switch's share of the tail follows from the PMOS pair's common source, where the pair and the switch together carry the tail. The floating pair splits the summing branch so that both output devices carry one current, which gives the output current at rest. The top sources and the returned-current sources sit at the edge of saturation, so their currents are read at their own VSD. Each device's gm, gds and gmb are then read at its own VDS and VSB (docs/gmid.md). A device above 1.65 V of VDS or 2 V of VSB is read at that end of the tables.
+
+The gain is gm_in times the resistance into the output gates times the output stage's gain. Each gate sees a cascode over its folding node, and the floating pair joins the two gates. Its PMOS and NMOS have different gm, so the two gates do not move alike (at tt the PMOS gate moves 2.7 dB more than the NMOS gate in ngspice), and the model solves the two gate nodes together. The GBW is gm_in over 2 pi times both Miller capacitors, with the corner's MIM section. The phase margin takes the output pole at gm_out over 2 pi times the 10 pF load. The white noise counts the drain noise of the input pairs, the top and bottom sources and the returned-current sources, referred to the input by gm_in. The 1/f corner is where their flicker noise, each device with its own frequency exponent, meets the white. The supply current adds every branch from vdd, the 10 uA reference included.
+
+tests/predictions.rs runs ngspice on cells/opamp.spice at both conditions: an operating point for the supply current, an ac analysis with the loop closed at DC through 1 TH for the open-loop gain, GBW and phase margin, and .noise of the follower for the input-referred density. The white density is the density at 1 MHz, and the 1/f corner is the lowest frequency at which the density falls to sqrt(2) times that. Each prediction must lie within a factor of 1.5 of ngspice, or be listed as a miss:predictions:CASE row. From `cargo test --release --test predictions -- --nocapture` on 2026-12-23:
+
+| Condition | Figure | Predicted | ngspice | Ratio |
+|---|---|---|---|---|
+| tt, 1.65 V | open-loop gain | 87870 V/V (98.9 dB) | 99242 V/V (99.9 dB) | 0.885 |
+| tt, 1.65 V | GBW | 7.954 MHz | 7.953 MHz | 1.000 |
+| tt, 1.65 V | phase margin | 69.1 deg | 78.0 deg | 0.885 |
+| tt, 1.65 V | white noise | 18.3 nV/rtHz | 19.2 nV/rtHz | 0.954 |
+| tt, 1.65 V | 1/f corner | 14.1 kHz | 13.1 kHz | 1.079 |
+| tt, 1.65 V | supply current | 121.1 uA | 121.1 uA | 1.000 |
+| ss_hot, 3.1 V | open-loop gain | 75750 V/V (97.6 dB) | 77440 V/V (97.8 dB) | 0.978 |
+| ss_hot, 3.1 V | GBW | 6.456 MHz | 5.809 MHz | 1.112 |
+| ss_hot, 3.1 V | phase margin | 71.0 deg | 77.7 deg | 0.914 |
+
+Every prediction holds, so no miss is listed. The phase margin reads low, because the Miller capacitors go to the cascodes' sources and push the output pole up, which the single-pole estimate leaves out. At tt and 1.65 V it puts 40.9 uA in the output pair at rest against 40.1 uA in ngspice, but at ss_hot and 3.1 V 43.7 uA against 62 uA, because the output PMOS has only 0.2 V across it there.
+
+The same test file checks the lookup between stored biases against ngspice, the factor of 1.5 in both directions (1.49 passes and 1.51 fails either way), the white density and corner of a spectrum with a known corner, and that a missing, doubled or unreadable figure or spectrum fails.
+
 ## Benches
 
 benches/opamp_loop.sp holds one op-amp with a 10 pF load and a loop-gain probe at its output. The probe injects a voltage and then a current (Middlebrook's double injection), and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). The feedback network is switched with `alter` between four loops: the follower (Cf shorted), A1's charge-amplifier loop (Cx = 0.5 pF, Cf = 1 pF, 2 pF from inn to vss), and the reset loop at both settings. In the reset loops the switch cells are in the deck: reset_switch (S1) closed across C1 = 0.5 pF, Cx = 1.1 pF and the 2 pF stray, and C2 either parked on vpark through one feedback_switch (S3, the 0.5 pF setting) or joined across S1 through another (S2, the 1 pF setting). The switches' enables are VCVS copies of vdd whose gains are altered between 0 and 1. A deck parameter such as {vdd} reads as 0 inside .control, which is why the enables are not written as alter of a source's value. The bench prints a0_db and gbw_hz from the follower only, and pm_deg once for each loop. It first checks that the output sits within 5 mV of the input at the operating point, and measures no loop gain otherwise, so a wrong operating point fails the rows instead of passing them. The switches change the DC network and every ac solves its operating point afresh, so the check is repeated before each reset loop.
@@ -58,7 +82,7 @@ tests/loop_probe.rs checks the probe's arithmetic with the bench's own control b
 
 benches/opamp_noise.sp prints the follower's input-referred noise density at 1 kHz and 1 MHz (vn_1k, vn_1m), which two stretch rows of our own hold to 100 nV/rtHz and 20 nV/rtHz at every corner.
 
-benches/opamp_offset.sp sweeps the follower's input from 0.2 V to 3.1 V in 50 mV steps and prints the offset v(out) - v(inp) at 1.65 V (vos), at 0.2 V (vos_low) and at 3.1 V (vos_high). It also prints vos_step, the largest of the three differences between those levels, and vos_range, the highest minus the lowest offset over the whole sweep. The small steps serve convergence. Solved on its own at tt, the 3.1 V point failed both gmin steppings in ngspice and needed source stepping. In 50 mV steps every point after the first starts from its neighbour, and in the sign-off run below only the first point of each run needed gmin stepping. At tt the sweep at reltol = 1e-4 agrees with one at 1e-6 within 1 uV. A failed point ends a DC sweep, so each figure is printed only when its level was reached, and vos_step and vos_range only when all 59 points were. A missing level therefore fails its row instead of reading as zero. In scratch decks, a sweep cut at 2.0 V printed only vos_low and vos, a sweep that failed at its first point printed nothing, and ngspice kept the points before a failed one.
+benches/opamp_offset.sp sweeps the follower's input from 0.2 V to 3.1 V in 50 mV steps and prints the offset v(out) - v(inp) at 1.65 V (vos), at 0.2 V (vos_low) and at 3.1 V (vos_high). It also prints vos_step, the largest of the three differences between those levels, and vos_range, the highest minus the lowest offset over the whole sweep. The small steps serve convergence. Solved on its own at tt, the 3.1 V point failed both gmin steppings in ngspice and needed source stepping. In 50 mV steps every point after the first starts from its neighbour, and in the sign-off run below only the first point of each run needed gmin stepping. At tt the sweep at reltol = 1e-4 agrees with one at 1e-6 within 1 uV. A failed point ends a DC sweep, so each figure is printed only when its level was reached, and vos_step and vos_range only when all 59 points were. A missing level therefore fails its row instead of reading as zero. In scratch decks, a sweep cut at 2.0 V printed only vos_low and vos, a sweep that failed at its first point printed nothing, and ngspice kept the points before a failed one. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset is set at each level. It finds a 3 mV step when the largest step lies between 1.65 V and 3.1 V, between 0.2 V and 1.65 V, or between the two ends, and prints neither vos_high nor vos_step when the follower cannot be solved above 3.0 V. It also runs opamp_psrr's control block: 1 mV and 10 mV of the supply's ac at the output read 60 dB and 40 dB, and an output 5.2 mV off its input is not measured while 4.8 mV is.
 
 The offset is judged by three rows, all stretch rows that gate nothing:
 

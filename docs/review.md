@@ -7,7 +7,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | Finding | Covered by | State |
 |---|---|---|
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
-| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice | rows built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows); prediction in step 3 |
+| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 75750 V/V against 77440 V/V, GBW 6.46 MHz against 5.81 MHz, phase margin 71.0 degrees against 77.7) | rows and prediction built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
 | R4, fast drive edge pulls inn below ground | lowest and highest inn printed by each channel bench, a bench test holding them within 0.1 V of the rails, the 100 ns case kept as a listed INL case | step 4 |
 | R5, MIM corners move the gain by 10 % | channel_inl with its staircase set per corner, channel_gain at VMID = 0.5 V, staircase end points printed | step 4, all corners in step 8 |
@@ -22,7 +22,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 |---|---|---|
 | capacitor-only cells extracted with parasitics = "c" | cunit in signoff/channel.toml, whose pex passes in CI | built |
 | signed step in the gain formula | channel_gain and the Verilog-A model's gain against the transistor channel | step 4 |
-| tables sweep VSB to 2 V | the table sweep decks (VSB of 0 V, 1 V and 2 V, docs/gmid.md) | built |
+| tables sweep VSB to 2 V | the table sweep decks (VSB from 0 V to 2 V in seven steps, docs/gmid.md) | built |
 | largest offset step over the 40 samples recorded beside the INL figure | opamp_offset's vos_step over the 40 samples, judged by our own stretch row offset_step (2 mV in every sample, from half the INL limit) | op-amp part built on the schematic, 2.42 mV at sample 38, over the 2 mV aim (docs/opamp.md); beside the INL figure once channel_inl exists (step 4) |
 
 ## Review of the op-amp, switch and channel steps

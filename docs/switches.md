@@ -4,22 +4,22 @@ The channel has four switches, and all of them are transmission gates of one hv 
 
 | Switch | Cell | Gate (NMOS, PMOS) | In series | On-resistance, least to worst | Channel charge (NMOS, PMOS) |
 |---|---|---|---|---|---|
-| S1 | reset_switch | 0.3/0.45 um, 0.3/0.4 um | 16 rhigh segments, 0.5 um x 30 um | 1.03 MOhm to 2.30 MOhm | 1.7 fC, 1.6 fC |
-| S2, S3 | feedback_switch | 1.98/0.45 um, 3.96/0.4 um | none | 521 Ohm to 3.17 kOhm | 11.5 fC, 20.5 fC |
-| S4 | sample_switch | 0.3/0.45 um, 0.3/0.4 um | 13 rhigh segments, 0.5 um x 5 um | 147 kOhm to 346 kOhm | 1.7 fC, 1.6 fC |
+| S1 | reset_switch | 0.3/0.45 um, 0.3/0.4 um | 16 rhigh segments, 0.5 um x 30 um | 1.03 MOhm to 2.30 MOhm | 1.7 fC, 1.5 fC |
+| S2, S3 | feedback_switch | 1.98/0.45 um, 3.96/0.4 um | none | 522 Ohm to 3.17 kOhm | 11.4 fC, 20.3 fC |
+| S4 | sample_switch | 0.3/0.45 um, 0.3/0.4 um | 13 rhigh segments, 0.5 um x 5 um | 147 kOhm to 346 kOhm | 1.7 fC, 1.5 fC |
 
-The on-resistance runs over all nine corners, from 0.2 V to 3.1 V at 3.3 V and from 0.2 V to 2.935 V at 3.135 V, in 50 mV steps. The least is at ff_hot or ff_cold at 0.2 V and the worst at ss_hot or ss_cold near 2.05 V at 3.135 V, where both devices of a gate are weakest. The channel charge is W L Cox (VGS - Vt) of each device at its full gate drive at tt, with Cox taken from the tables' gate capacitance of a 5 um device. These figures come from `leasizer size` on the committed tables and design file.
+The on-resistance runs over all nine corners, from 0.2 V to 3.1 V at 3.3 V and from 0.2 V to 2.935 V at 3.135 V, in 50 mV steps. The least is at ff_hot or ff_cold at 0.2 V and the worst at ss_hot or ss_cold near 2.05 V at 3.135 V, where both devices of a gate are weakest. The channel charge is W L Cox (VGS - Vt) of each device at its full gate drive at tt, with Cox taken from the tables' gate capacitance of a 5 um device. These figures come from `leasizer size` on the tables of the full sweep (VDS and VSB of docs/gmid.md, 2026-12-23) and the committed design file.
 
 ## How a switch is sized
 
-A gate's on-resistance follows the thesis's equation 3.8, R = L / (mu Cox W (VGS - Vt)), with mu Cox and Vt fitted to the tables' triode curves (VDS = 0.1 V) at the gate's length and at its VSB, interpolated between the swept 0 V, 1 V and 2 V. The NMOS sees VGS = vdd - level and VSB = level, and the PMOS VSG = level and VSB = vdd - level. The law only holds from 0.5 V above threshold, where its fit starts, so below that a device is counted with the tables' own triode current instead. Near mid-rail at 3.135 V both devices of a minimum gate are below their fits at ss_cold, and without the tables' current the law would predict no conduction at all there.
+A gate's on-resistance follows the thesis's equation 3.8, R = L / (mu Cox W (VGS - Vt)), with mu Cox and Vt fitted to the tables' triode curves (VDS = 0.1 V) at the gate's length and at its VSB, interpolated between the swept VSB (0 V to 2 V in seven steps). The NMOS sees VGS = vdd - level and VSB = level, and the PMOS VSG = level and VSB = vdd - level. The law only holds from 0.5 V above threshold, where its fit starts, so below that a device is counted with the tables' own triode current instead. Near mid-rail at 3.135 V both devices of a minimum gate are below their fits at ss_cold, and without the tables' current the law would predict no conduction at all there.
 
 The rhigh segments follow the kit's model: the sheet resistance of the corner's resistor section (1020, 1360 or 1700 Ohm per square), the temperature terms about 27 C (-2300 ppm/K and 2.1 ppm/K2), a width of the drawn width less 80 nm (40 nm in the kit's subcircuit and 40 nm more from the model's xw), and a head of 80e-6 Ohm m over the width at each end. A segment swings 2.2 times from ff_hot to ss_cold. A gate swings four to six times over the same range.
 
 Each switch has its own target in design/channel.toml, and `leasizer size` writes the result into design/sizes.toml:
 
 - S2 and S3 are static in use, because FBSEL is a setting, so their charge is of no concern. Their on-resistance puts a pole with C2 into the feedback, and we keep it at 100 MHz or more, ten times a 10 MHz crossover. That asks for 3.18 kOhm at the worst point. Settling C2 to 0.01 % in 10 us would allow 1.45 MOhm, so the pole sets the size. The lengths are the minimum and the PMOS is twice the NMOS.
-- S4 must settle C3 (2 pF) to 0.01 % in the 10 us sample, which allows 543 kOhm. With the law's tolerance of 1.5 the worst point may be 362 kOhm. Its on-resistance with C3 also sets how much of A1's noise above a few hundred kHz is sampled, so S4 is made as slow as that allows. A gate made slow by its length (0.3 um and 0.6 um wide, 5 um long) reached 335 kOhm at its worst point but 33 kOhm at its best, and its channel holds 17.5 fC and 35.0 fC. Both devices' charge rises with the output level in the same sense, so about 5 mV/V would be injected onto C3, a 0.5 % gain error. A minimum gate with rhigh in series holds 1.7 fC and 1.6 fC, and spreads only 2.4 times. We therefore use the minimum gate and 13 segments of 5 um, centred on a log scale in a window of 140 kOhm to 362 kOhm.
+- S4 must settle C3 (2 pF) to 0.01 % in the 10 us sample, which allows 543 kOhm. With the law's tolerance of 1.5 the worst point may be 362 kOhm. Its on-resistance with C3 also sets how much of A1's noise above a few hundred kHz is sampled, so S4 is made as slow as that allows. A gate made slow by its length (0.3 um and 0.6 um wide, 5 um long) reached 335 kOhm at its worst point but 33 kOhm at its best, and its channel holds 17.5 fC and 35.0 fC. Both devices' charge rises with the output level in the same sense, so about 5 mV/V would be injected onto C3, a 0.5 % gain error. A minimum gate with rhigh in series holds 1.7 fC and 1.5 fC, and spreads only 2.4 times. We therefore use the minimum gate and 13 segments of 5 um, centred on a log scale in a window of 140 kOhm to 362 kOhm.
 - S1 is a minimum gate with 16 segments of 30 um, centred in the reset window below.
 
 ## The reset window
@@ -64,7 +64,7 @@ tests/switches.rs compares the predicted on-resistance with ngspice's small-sign
 
 | Case | 0.2 V | 1.65 V | 3.1 V |
 |---|---|---|---|
-| feedback_switch | 711 Ohm, ngspice 768 Ohm | 1426 Ohm, ngspice 1311 Ohm | 1250 Ohm, ngspice 1252 Ohm |
+| feedback_switch | 713 Ohm, ngspice 768 Ohm | 1437 Ohm, ngspice 1311 Ohm | 1256 Ohm, ngspice 1252 Ohm |
 | reset_switch | 1.564 MOhm, ngspice 1.564 MOhm | 1.570 MOhm, ngspice 1.570 MOhm | 1.576 MOhm, ngspice 1.573 MOhm |
 | its gate alone | 4.70 kOhm, ngspice 4.99 kOhm | 10.7 kOhm, ngspice 10.1 kOhm | 16.5 kOhm, ngspice 13.3 kOhm |
 | sample_switch | 219.3 kOhm, ngspice 219.6 kOhm | 225.3 kOhm, ngspice 224.8 kOhm | 231.1 kOhm, ngspice 227.9 kOhm |
