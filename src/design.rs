@@ -34,6 +34,10 @@ struct DesignFile {
     #[serde(default)]
     #[allow(dead_code)]
     switches: Option<toml::Table>,
+    // the channel's make-up, which the channel netlister reads
+    #[serde(default)]
+    #[allow(dead_code)]
+    channel: Option<toml::Table>,
 }
 
 #[derive(Deserialize)]

@@ -37,3 +37,54 @@ fn tgate_devices_share_their_channel_nets() {
     assert_eq!(nmos.terminals[3], "vss");
     assert_eq!(pmos.terminals[3], "vdd");
 }
+
+fn channel() -> netlist::Circuit {
+    let sizes = leasizer::sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
+    let text = std::fs::read_to_string("design/channel.toml").unwrap();
+    let targets = netlist::ChannelTargets::parse(&text, "design/channel.toml").unwrap();
+    netlist::channel(&sizes, &targets).unwrap()
+}
+
+#[test]
+fn channel_has_the_plan_ports_and_repeated_units() {
+    let circuit = channel();
+    assert_eq!(circuit.ports, ["vdd", "vss", "ibias", "vmid", "vpark", "inn", "gout", "out", "reset", "sample", "fbsel"]);
+    let units = |top: &str, bottom: &str| {
+        circuit.instances.iter().filter(|instance| instance.cell == "cunit" && instance.nets == [top, bottom]).count()
+    };
+    // bottom plates on the low-impedance side: gout, the switched plate and ground
+    assert_eq!((units("inn", "gout"), units("inn", "c2b"), units("held", "vss")), (4, 4, 16));
+    let cells: Vec<&str> = circuit.instances.iter().filter(|instance| instance.cell != "cunit").map(|instance| instance.cell.as_str()).collect();
+    assert_eq!(cells, ["opamp", "opamp", "reset_switch", "feedback_switch", "feedback_switch", "sample_switch"]);
+}
+
+#[test]
+fn channel_op_amps_and_switches_sit_on_their_nets() {
+    let circuit = channel();
+    let nets = |name: &str| circuit.instances.iter().find(|instance| instance.name == name).unwrap().nets.clone();
+    assert_eq!(nets("a1"), ["vmid", "inn", "gout", "ib1", "vdd", "vss"]);
+    assert_eq!(nets("a2"), ["held", "out", "out", "ib2", "vdd", "vss"]);
+    assert_eq!(nets("s1")[..4], ["gout", "inn", "reset", "reset_b"]);
+    // S2 joins C2 with fbsel high, S3 parks it with fbsel low
+    assert_eq!(nets("s2")[..4], ["gout", "c2b", "fbsel", "fbsel_b"]);
+    assert_eq!(nets("s3")[..4], ["vpark", "c2b", "fbsel_b", "fbsel"]);
+    assert_eq!(nets("s4")[..4], ["gout", "held", "sample", "sample_b"]);
+    // each op-amp's ibias from its own PMOS source of the mirrored reference
+    assert_eq!(circuit.device("bp1").terminals, ["ib1", "bp", "vdd", "vdd"]);
+    assert_eq!(circuit.device("bp2").terminals, ["ib2", "bp", "vdd", "vdd"]);
+    assert_eq!(circuit.device("bn").terminals, ["ibias", "ibias", "vss", "vss"]);
+    assert_eq!(circuit.device("in_fbsel").terminals, ["fbsel_b", "fbsel", "vss", "vss"]);
+    assert!(circuit.devices.iter().all(|device| device.fingers >= 1));
+}
+
+#[test]
+fn channel_without_its_section_or_units_is_refused() {
+    assert!(netlist::ChannelTargets::parse("kit = \"ihp-sg13g2\"\n", "case").unwrap_err().contains("no [channel]"));
+    let none = "[channel]\nfeedback_units = 0\nhold_units = 16\ninverter_nmos_width_um = 1.0\ninverter_nmos_length_um = 0.45\ninverter_pmos_width_um = 2.0\ninverter_pmos_length_um = 0.4\n";
+    assert!(netlist::ChannelTargets::parse(none, "case").unwrap_err().contains("no unit"));
+    let short = none.replace("feedback_units = 0", "feedback_units = 4").replace("0.45", "0.3");
+    let targets = netlist::ChannelTargets::parse(&short, "case").unwrap();
+    let sizes = leasizer::sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
+    assert!(netlist::channel(&sizes, &targets).unwrap_err().contains("minimum length"));
+    assert!(netlist::ChannelTargets::parse("[channel]\nfeedback_units = 4\n", "case").is_err());
+}

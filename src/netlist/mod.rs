@@ -45,11 +45,21 @@ pub struct Device {
     pub guard_ring: bool,
 }
 
+/// An instance of one of our own cells, with its nets in the cell's port order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Circuit {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// Own cells placed in this one (the channel's op-amps, switches and units).
+    pub instances: Vec<Instance>,
 }
 
 impl Circuit {
@@ -116,7 +126,7 @@ pub fn switch(name: &str, switch: &Switch) -> Circuit {
             });
         }
     }
-    Circuit { name: name.into(), ports: terminals(&["a", "b", "en", "en_b", "vdd", "vss"]), devices }
+    Circuit { name: name.into(), ports: terminals(&["a", "b", "en", "en_b", "vdd", "vss"]), devices, instances: Vec::new() }
 }
 
 /// The channel's switch cells from the sizes, one per distinct switch.
@@ -138,6 +148,7 @@ pub fn cunit(design: &Design) -> Circuit {
             fingers: 1,
             guard_ring: false,
         }],
+        instances: Vec::new(),
     }
 }
 
@@ -249,5 +260,112 @@ pub fn opamp(sizes: &crate::sizing::Sizes) -> Result<Circuit, String> {
             guard_ring: false,
         });
     }
-    Ok(Circuit { name: "opamp".into(), ports: terminals(&["inp", "inn", "out", "ibias", "vdd", "vss"]), devices })
+    Ok(Circuit {
+        name: "opamp".into(),
+        ports: terminals(&["inp", "inn", "out", "ibias", "vdd", "vss"]),
+        devices,
+        instances: Vec::new(),
+    })
+}
+
+/// The [channel] section of the design file: how many units make each capacitor, and
+/// the inverters that make the complementary gate signals.
+#[derive(Clone, Debug, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ChannelTargets {
+    pub feedback_units: u32,
+    pub hold_units: u32,
+    pub inverter_nmos_width_um: f64,
+    pub inverter_nmos_length_um: f64,
+    pub inverter_pmos_width_um: f64,
+    pub inverter_pmos_length_um: f64,
+}
+
+impl ChannelTargets {
+    pub fn parse(text: &str, source: &str) -> Result<ChannelTargets, String> {
+        #[derive(serde::Deserialize)]
+        struct File {
+            channel: Option<ChannelTargets>,
+        }
+        let file: File = toml::from_str(text).map_err(|error| format!("design file {source} is not valid: {error}"))?;
+        let targets = file.channel.ok_or_else(|| format!("design file {source} has no [channel] section"))?;
+        if targets.feedback_units == 0 || targets.hold_units == 0 {
+            return Err(format!("design file {source}: a capacitor of the channel has no unit"));
+        }
+        Ok(targets)
+    }
+}
+
+/// The channel's ports, in the order of the plan's port table.
+pub const CHANNEL_PORTS: [&str; 11] =
+    ["vdd", "vss", "ibias", "vmid", "vpark", "inn", "gout", "out", "reset", "sample", "fbsel"];
+
+/// The switched-capacitor charge amplifier with reset, selectable feedback and a
+/// sample-and-hold. A1 holds inn at vmid with C1 (and C2 when fbsel is high) from inn to
+/// gout, S1 resets them, S4 samples gout onto C3 and the follower A2 drives out. The
+/// reference at ibias is mirrored 1:1 into each op-amp's own ibias, through the same
+/// devices that the op-amp's sizing gives its bias diodes.
+pub fn channel(sizes: &Sizes, targets: &ChannelTargets) -> Result<Circuit, String> {
+    let nm = |value: f64| (value * 1000.0).round() as i32;
+    let sized = |name: &str| sizes.devices.get(name).ok_or_else(|| format!("the sizes hold no op-amp device {name}"));
+    let mut devices = Vec::new();
+    let mos = |name: &str, kind: DeviceKind, nets: [&str; 4], width: i32, length: i32, fingers: u32| Device {
+        name: name.into(),
+        kind,
+        terminals: terminals(&nets),
+        width,
+        length,
+        fingers,
+        guard_ring: false,
+    };
+
+    // bias: the reference into an NMOS diode, a PMOS diode, and a PMOS source for each op-amp
+    let (diode_n, diode_p) = (sized("bn")?, sized("bpd")?);
+    devices.push(mos("bn", DeviceKind::Nmos, ["ibias", "ibias", "vss", "vss"], diode_n.width, diode_n.length, diode_n.fingers));
+    devices.push(mos("bm", DeviceKind::Nmos, ["bp", "ibias", "vss", "vss"], diode_n.width, diode_n.length, diode_n.fingers));
+    devices.push(mos("bpd", DeviceKind::Pmos, ["bp", "bp", "vdd", "vdd"], diode_p.width, diode_p.length, diode_p.fingers));
+    for (name, net) in [("bp1", "ib1"), ("bp2", "ib2")] {
+        devices.push(mos(name, DeviceKind::Pmos, [net, "bp", "vdd", "vdd"], diode_p.width, diode_p.length, diode_p.fingers));
+    }
+
+    // inverters for the complementary gate signals
+    let (nmos_width, nmos_length) = (nm(targets.inverter_nmos_width_um), nm(targets.inverter_nmos_length_um));
+    let (pmos_width, pmos_length) = (nm(targets.inverter_pmos_width_um), nm(targets.inverter_pmos_length_um));
+    if nmos_length < pdk::GAT_A3 || pmos_length < pdk::GAT_A4 || nmos_width <= 0 || pmos_width <= 0 {
+        return Err("the channel's inverter is under the 3.3 V minimum length or has no width".into());
+    }
+    for signal in ["reset", "sample", "fbsel"] {
+        let inverted = format!("{signal}_b");
+        devices.push(mos(&format!("in_{signal}"), DeviceKind::Nmos, [&inverted, signal, "vss", "vss"], nmos_width, nmos_length, 1));
+        devices.push(mos(&format!("ip_{signal}"), DeviceKind::Pmos, [&inverted, signal, "vdd", "vdd"], pmos_width, pmos_length, 1));
+    }
+
+    // op-amps and switches
+    let instance = |name: &str, cell: &str, nets: &[&str]| Instance { name: name.into(), cell: cell.into(), nets: terminals(nets) };
+    for cell in ["reset_switch", "feedback_switch", "sample_switch"] {
+        let switch = cell.trim_end_matches("_switch");
+        if !sizes.switches.contains_key(switch) {
+            return Err(format!("the sizes hold no {switch} switch for {cell}"));
+        }
+    }
+    let mut instances = vec![
+        instance("a1", "opamp", &["vmid", "inn", "gout", "ib1", "vdd", "vss"]),
+        instance("a2", "opamp", &["held", "out", "out", "ib2", "vdd", "vss"]),
+        instance("s1", "reset_switch", &["gout", "inn", "reset", "reset_b", "vdd", "vss"]),
+        instance("s2", "feedback_switch", &["gout", "c2b", "fbsel", "fbsel_b", "vdd", "vss"]),
+        instance("s3", "feedback_switch", &["vpark", "c2b", "fbsel_b", "fbsel", "vdd", "vss"]),
+        instance("s4", "sample_switch", &["gout", "held", "sample", "sample_b", "vdd", "vss"]),
+    ];
+
+    // capacitors of repeated units, bottom plates on the low-impedance side
+    for (name, top, bottom, count) in [
+        ("c1", "inn", "gout", targets.feedback_units),
+        ("c2", "inn", "c2b", targets.feedback_units),
+        ("c3", "held", "vss", targets.hold_units),
+    ] {
+        for index in 1..=count {
+            instances.push(instance(&format!("{name}_{index}"), "cunit", &[top, bottom]));
+        }
+    }
+    Ok(Circuit { name: "channel".into(), ports: terminals(&CHANNEL_PORTS), devices, instances })
 }

@@ -35,6 +35,9 @@ pub fn write(circuit: &Circuit, generator: &str) -> String {
             sizes
         ));
     }
+    for instance in &circuit.instances {
+        text.push_str(&format!("X{} {} {}\n", instance.name, instance.nets.join(" "), instance.cell));
+    }
     text.push_str(&format!(".ends {}\n", circuit.name));
     text
 }
