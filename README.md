@@ -26,6 +26,7 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 | sample_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 13 rhigh segments of 0.5 um x 5 um in series to b | 140.72 um2 | 14.85 fF |
 | cunit | top, bottom | one cap_cmim unit, TopMetal1 top plate, Metal5 bottom plate | 104.04 um2 | 3.41 fF |
 | opamp | inp, inn, out, ibias, vdd, vss | rail-to-rail class-AB op-amp (docs/opamp.md), netlisted only | not drawn yet | not drawn yet |
+| channel | vdd, vss, ibias, vmid, vpark, inn, gout, out, reset, sample, fbsel | charge amplifier A1 with reset S1 and feedback C1 and C2 (S2, S3), sample switch S4 onto C3, follower A2, inverters and the bias mirrors (docs/channel.md), netlisted only | not drawn yet | not drawn yet |
 
 Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the sizes of issue 8 (docs/cells.md).
 
