@@ -32,7 +32,7 @@ tables-reduced: $(LEASIZER)
 test-tables: tables-reduced
 	cp build/tables_reduced/*.tbl build/tables_reduced/triode.txt tests/cases/tables/
 
-# op-amp and switch sizes from the design targets and the tables
+# op-amp, switch and unit sizes from the design targets and the tables
 size: tables
 	$(LEASIZER) size --design $(DESIGN) --limits $(LIMITS) --tables build/tables --out design/sizes.toml
 

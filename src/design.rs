@@ -1,6 +1,8 @@
-//! The design file (design/channel.toml): the kit and the sizes the netlister
-//! and the tiler draw. Every length is read in micrometres and kept in
-//! nanometres on the manufacturing grid.
+//! The design file (design/channel.toml): the kit, the sizes of the cells that
+//! the netlister and the tiler draw as given, and the unit capacitor's target.
+//! The unit is drawn at the side that `leasizer size` writes into the sizes.
+//! Every length is read in micrometres and kept in nanometres on the
+//! manufacturing grid.
 
 use std::fmt;
 use std::path::Path;
@@ -8,6 +10,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::pdk;
+use crate::sizing::Sizes;
 
 #[derive(Debug)]
 pub struct DesignError(pub String);
@@ -48,8 +51,7 @@ struct TgateFile {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct CunitFile {
-    width_um: f64,
-    length_um: f64,
+    capacitance_ff: f64,
 }
 
 /// Transmission-gate sizes, one finger per device.
@@ -61,7 +63,7 @@ pub struct Tgate {
     pub pmos_length: i32,
 }
 
-/// One cap_cmim unit.
+/// One cap_cmim unit as drawn.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cunit {
     pub width: i32,
@@ -74,7 +76,47 @@ pub struct Design {
     pub source: String,
     /// A plain transmission gate, drawn where the design file gives one.
     pub tgate: Option<Tgate>,
-    pub cunit: Cunit,
+    /// The unit's capacitance at the typical corner, in F, that `leasizer size` sizes it for.
+    pub cunit_capacitance: f64,
+    /// The unit as drawn, taken from the sizes by `with_sizes`.
+    pub cunit: Option<Cunit>,
+}
+
+impl Design {
+    /// The design with its unit at the side that the sizes hold.
+    pub fn with_sizes(self, sizes: &Sizes) -> Design {
+        Design { cunit: Some(Cunit { width: sizes.cunit_side, length: sizes.cunit_side }), ..self }
+    }
+}
+
+impl Cunit {
+    /// A unit of `width` by `length` nm, refused off the 10 nm step, too small for its
+    /// TopMetal1 plate, or outside the area of MIM.f and MIM.g.
+    pub fn new(width: i32, length: i32) -> Result<Cunit, String> {
+        let smallest = CUNIT_MIN_SIDE.max(pdk::MIM_A);
+        for side in [width, length] {
+            if side % LENGTH_STEP != 0 {
+                return Err(format!("unit side {} um is not on the {LENGTH_STEP} nm step", side as f64 / 1000.0));
+            }
+            if side < smallest {
+                return Err(format!(
+                    "unit side {} um is under {} um, the smallest unit with its TopMetal1 plate inside the MIM",
+                    side as f64 / 1000.0,
+                    smallest as f64 / 1000.0
+                ));
+            }
+        }
+        let area = width as i64 * length as i64;
+        if !(pdk::MIM_F..=pdk::MIM_G).contains(&area) {
+            return Err(format!(
+                "unit area {:.3} um2 is outside MIM.f and MIM.g ({:.2} to {:.0} um2)",
+                area as f64 * 1e-6,
+                pdk::MIM_F as f64 * 1e-6,
+                pdk::MIM_G as f64 * 1e-6
+            ));
+        }
+        Ok(Cunit { width, length })
+    }
 }
 
 /// Narrowest MOS the tiler draws: one contact with its Activ enclosure.
@@ -114,21 +156,12 @@ pub fn parse(text: &str, source: &str) -> Result<Design, DesignError> {
         None => None,
     };
 
-    let cunit = Cunit {
-        width: mim_side(file.cunit.width_um, "cunit.width_um", source)?,
-        length: mim_side(file.cunit.length_um, "cunit.length_um", source)?,
-    };
-    let area = cunit.width as i64 * cunit.length as i64;
-    if !(pdk::MIM_F..=pdk::MIM_G).contains(&area) {
-        return Err(DesignError(format!(
-            "design file {source}: cunit area {:.3} um2 is outside MIM.f and MIM.g ({:.2} to {:.0} um2)",
-            area as f64 * 1e-6,
-            pdk::MIM_F as f64 * 1e-6,
-            pdk::MIM_G as f64 * 1e-6
-        )));
+    let capacitance = file.cunit.capacitance_ff;
+    if !capacitance.is_finite() || capacitance <= 0.0 {
+        return Err(DesignError(format!("design file {source}: cunit.capacitance_ff = {capacitance} is not a capacitance")));
     }
 
-    Ok(Design { source: source.to_string(), tgate, cunit })
+    Ok(Design { source: source.to_string(), tgate, cunit_capacitance: capacitance * 1e-15, cunit: None })
 }
 
 /// A length in micrometres as nanometres, refused off the given step.
@@ -160,17 +193,6 @@ fn length(value: f64, minimum: i32, key: &str, source: &str) -> Result<i32, Desi
         return Err(DesignError(format!(
             "design file {source}: {key} = {value} um is under the 3.3 V minimum of {} um",
             minimum as f64 / 1000.0
-        )));
-    }
-    Ok(nm)
-}
-
-fn mim_side(value: f64, key: &str, source: &str) -> Result<i32, DesignError> {
-    let nm = nanometres(value, LENGTH_STEP, key, source)?;
-    if nm < CUNIT_MIN_SIDE.max(pdk::MIM_A) {
-        return Err(DesignError(format!(
-            "design file {source}: {key} = {value} um is under {} um, the smallest unit with its TopMetal1 plate inside the MIM",
-            CUNIT_MIN_SIDE.max(pdk::MIM_A) as f64 / 1000.0
         )));
     }
     Ok(nm)

@@ -7,8 +7,8 @@ use leasizer::sizing::switches::{Gate, Resistor, Switch};
 use leasizer::{design, netlist, pdk, sizing};
 
 fn default_cells() -> Vec<(netlist::Circuit, Cell)> {
-    let design = design::load(Path::new("design/channel.toml")).unwrap();
     let sizes = sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
+    let design = design::load(Path::new("design/channel.toml")).unwrap().with_sizes(&sizes);
     netlist::cells(&design)
         .into_iter()
         .chain(netlist::switches(&sizes))

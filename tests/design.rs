@@ -40,7 +40,8 @@ fn reads_the_test_design() {
     assert_eq!(tgate.nmos_length, 600);
     assert_eq!(tgate.pmos_width, 5000);
     assert_eq!(tgate.pmos_length, 400);
-    assert_eq!((design.cunit.width, design.cunit.length), (9000, 12500));
+    assert!((design.cunit_capacitance - 250e-15).abs() < 1e-21);
+    assert!(design.cunit.is_none());
 }
 
 #[test]
@@ -48,7 +49,12 @@ fn reads_the_default_design() {
     // the channel's switches are sized into design/sizes.toml, so the default design draws no plain gate
     let design = design::load(Path::new("design/channel.toml")).unwrap();
     assert!(design.tgate.is_none());
-    assert_eq!((design.cunit.width, design.cunit.length), (9000, 9000));
+    assert!((design.cunit_capacitance - 125e-15).abs() < 1e-21);
+
+    // the unit is drawn at the side in the sizes, 9.08 um for 125 fF
+    let sizes = leasizer::sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
+    let unit = design.with_sizes(&sizes).cunit.unwrap();
+    assert_eq!((unit.width, unit.length), (9080, 9080));
 }
 
 #[test]
@@ -99,7 +105,7 @@ fn widths_at_and_past_the_minimum() {
 fn off_grid_values_are_refused() {
     refused(&with("nmos_width_um", "1.002"), "not on the 5 nm step");
     refused(&with("nmos_length_um", "0.455"), "not on the 10 nm step");
-    refused(&with("width_um", "9.005"), "not on the 10 nm step");
+    assert!(design::Cunit::new(9005, 9000).unwrap_err().contains("not on the 10 nm step"));
 }
 
 #[test]
@@ -111,16 +117,26 @@ fn values_that_are_no_length_are_refused() {
 
 #[test]
 fn unit_sides_at_and_past_the_minimum() {
-    let side = design::CUNIT_MIN_SIDE as f64 / 1000.0;
-    assert!(design::parse(&with("width_um", &format!("{side}")), "case").is_ok());
-    refused(&with("width_um", &format!("{:.2}", side - 0.01)), "smallest unit");
-    refused(&with("length_um", &format!("{:.2}", side - 0.01)), "smallest unit");
+    let side = design::CUNIT_MIN_SIDE;
+    assert!(design::Cunit::new(side, 9000).is_ok());
+    assert!(design::Cunit::new(side - 10, 9000).unwrap_err().contains("smallest unit"));
+    assert!(design::Cunit::new(9000, side - 10).unwrap_err().contains("smallest unit"));
 }
 
 #[test]
 fn unit_area_at_and_past_mim_g() {
-    let square = with("width_um", "75.0").replace("length_um = 12.5", "length_um = 75.0");
-    assert!(design::parse(&square, "case").is_ok());
-    let over = with("width_um", "75.0").replace("length_um = 12.5", "length_um = 75.02");
-    refused(&over, "outside MIM.f and MIM.g");
+    assert!(design::Cunit::new(75_000, 75_000).is_ok());
+    assert!(design::Cunit::new(75_000, 75_020).unwrap_err().contains("outside MIM.f and MIM.g"));
+}
+
+#[test]
+fn unit_targets_that_are_no_capacitance_are_refused() {
+    refused(&with("capacitance_ff", "0"), "is not a capacitance");
+    refused(&with("capacitance_ff", "-125"), "is not a capacitance");
+    refused(&with("capacitance_ff", "nan"), "is not a capacitance");
+    refused(&case("design.toml").replace("capacitance_ff = 250\n", ""), "capacitance_ff");
+
+    // a unit drawn at a fixed size is no longer read
+    let fixed = case("design.toml").replace("capacitance_ff = 250", "width_um = 9.0\nlength_um = 9.0");
+    refused(&fixed, "width_um");
 }

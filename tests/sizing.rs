@@ -6,6 +6,9 @@ fn targets() -> sizing::Targets {
     sizing::targets(Path::new("design/channel.toml")).expect("the default design's op-amp targets")
 }
 
+/// The unit capacitor's target of the default design, F.
+const UNIT: f64 = 125e-15;
+
 fn sized() -> sizing::Sizes {
     sizing::Sizes::read(Path::new("design/sizes.toml")).expect("design/sizes.toml")
 }
@@ -56,6 +59,21 @@ fn garbled_or_missing_sizes_fail() {
     assert!(sizing::Sizes::parse(&text, "case").unwrap_err().contains("no width, length or finger"));
 }
 
+#[test]
+fn unit_side_in_the_sizes_meets_the_mim_rules() {
+    let text = sized().write("case");
+    assert!(text.contains("[cunit]\nside_um = 9.08\n"), "{text}");
+    let side = |value: &str| text.replacen("side_um = 9.08", &format!("side_um = {value}"), 1);
+    assert_eq!(sizing::Sizes::parse(&side("75"), "case").unwrap().cunit_side, 75_000);
+    assert!(sizing::Sizes::parse(&side("75.01"), "case").unwrap_err().contains("outside MIM.f and MIM.g"));
+    assert_eq!(sizing::Sizes::parse(&side("2.84"), "case").unwrap().cunit_side, 2840);
+    assert!(sizing::Sizes::parse(&side("2.83"), "case").unwrap_err().contains("smallest unit"));
+    assert!(sizing::Sizes::parse(&side("9.085"), "case").unwrap_err().contains("10 nm step"));
+    assert!(sizing::Sizes::parse(&side("x"), "case").unwrap_err().contains("not valid"));
+    let none = text.replacen("[cunit]\nside_um = 9.08\n", "", 1);
+    assert!(sizing::Sizes::parse(&none, "case").unwrap_err().contains("cunit"));
+}
+
 /// Targets of the two input pairs at 1 um, inside the reduced tables.
 const PAIRS: &str = r#"
 [opamp]
@@ -76,7 +94,7 @@ n2 = { kind = "nmos", current_ua = 10, length_um = 1, mirror_of = "n1" }
 #[test]
 fn targets_that_mirror_nothing_or_name_both_fail() {
     let tables = Path::new("tests/cases/tables");
-    assert!(sizing::size(&sizing::parse_targets(PAIRS, "case").unwrap(), tables).is_ok());
+    assert!(sizing::size(&sizing::parse_targets(PAIRS, "case").unwrap(), UNIT, tables).is_ok());
     let cases = [
         (PAIRS.replacen("mirror_of = \"p1\"", "mirror_of = \"nokit\"", 1), "not sized on its own"),
         (PAIRS.replacen("mirror_of = \"p1\"", "mirror_of = \"p1\", gm_id = 8", 1), "exactly one of gm_id and mirror_of"),
@@ -86,7 +104,7 @@ fn targets_that_mirror_nothing_or_name_both_fail() {
     ];
     for (case, words) in cases {
         let targets = sizing::parse_targets(&case, "case").unwrap();
-        let error = sizing::size(&targets, tables).unwrap_err();
+        let error = sizing::size(&targets, UNIT, tables).unwrap_err();
         assert!(error.contains(words), "'{error}' does not say '{words}'");
     }
     assert!(sizing::parse_targets("kit = \"ihp-sg13g2\"\n", "case").unwrap_err().contains("no [opamp] targets"));
@@ -96,7 +114,7 @@ fn targets_that_mirror_nothing_or_name_both_fail() {
 #[test]
 fn sizing_outside_the_tables_fails() {
     // the reduced tables hold 1 um and 1.5 um only, so a 5 um bias device cannot be sized from them
-    let error = sizing::size(&targets(), Path::new("tests/cases/tables")).unwrap_err();
+    let error = sizing::size(&targets(), UNIT, Path::new("tests/cases/tables")).unwrap_err();
     assert!(error.contains("outside the swept 1 um to 1.5 um"), "{error}");
 }
 
@@ -111,7 +129,7 @@ fn one_device_sized_from_the_reduced_tables_matches_a_hand_lookup() {
         target.length_um = 1.0;
     }
     targets.gbw_corner = "tt".into();
-    let sizes = sizing::size(&targets, Path::new("tests/cases/tables")).unwrap();
+    let sizes = sizing::size(&targets, UNIT, Path::new("tests/cases/tables")).unwrap();
     let width_um = 10e-6 / point.id_w;
     assert!((sizes.devices["p1"].width as f64 / 1000.0 / width_um - 1.0).abs() < 0.01, "p1 {} nm against {width_um} um", sizes.devices["p1"].width);
 

@@ -126,6 +126,7 @@ pub fn switches(sizes: &Sizes) -> Vec<Circuit> {
 
 /// One MIM unit, top plate first.
 pub fn cunit(design: &Design) -> Circuit {
+    let unit = design.cunit.as_ref().expect("the design has no unit until Design::with_sizes");
     Circuit {
         name: "cunit".into(),
         ports: terminals(&["top", "bottom"]),
@@ -133,8 +134,8 @@ pub fn cunit(design: &Design) -> Circuit {
             name: "cap".into(),
             kind: DeviceKind::Mim,
             terminals: terminals(&["top", "bottom"]),
-            width: design.cunit.width,
-            length: design.cunit.length,
+            width: unit.width,
+            length: unit.length,
             fingers: 1,
             guard_ring: false,
         }],

@@ -3,8 +3,9 @@
 //! the sizing corner, or scaled from another device of the same length by the
 //! ratio of their currents, so that mirrors keep their ratios exactly. The two
 //! Miller capacitors are sized for the GBW target from the lower input-pair gm
-//! at the GBW corner.
+//! at the GBW corner, and the unit capacitor for its own target.
 
+pub mod cunit;
 pub mod predict;
 pub mod reset;
 pub mod switches;
@@ -92,6 +93,8 @@ pub struct DeviceSize {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sizes {
+    /// Side of the square unit capacitor, nm.
+    pub cunit_side: i32,
     pub devices: BTreeMap<String, DeviceSize>,
     /// Side of each square Miller capacitor, nm.
     pub miller_side: i32,
@@ -135,7 +138,9 @@ pub fn table_for(folder: &Path, kind: Kind, corner: &str) -> Result<Table, Strin
     Table::read(&folder.join(crate::gmid::sweep::file_name(kind.model(), corner)))
 }
 
-pub fn size(targets: &Targets, tables: &Path) -> Result<Sizes, String> {
+/// The op-amp from its targets and the tables, and the unit capacitor for `cunit_capacitance` (F).
+pub fn size(targets: &Targets, cunit_capacitance: f64, tables: &Path) -> Result<Sizes, String> {
+    let cunit_side = cunit::side(cunit_capacitance)?;
     let tt = |kind| table_for(tables, kind, &targets.corner);
     let (nmos, pmos) = (tt(Kind::Nmos)?, tt(Kind::Pmos)?);
     let table = |kind| match kind {
@@ -193,7 +198,7 @@ pub fn size(targets: &Targets, tables: &Path) -> Result<Sizes, String> {
         return Err("the [opamp] targets name no input_pair".into());
     }
     let each = gm_least / (2.0 * std::f64::consts::PI * targets.gbw_hz) / 2.0;
-    Ok(Sizes { devices, miller_side: mim_side(each), switches: BTreeMap::new(), predictions: BTreeMap::new() })
+    Ok(Sizes { cunit_side, devices, miller_side: mim_side(each), switches: BTreeMap::new(), predictions: BTreeMap::new() })
 }
 
 fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
@@ -211,7 +216,11 @@ fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
 impl Sizes {
     /// The sizes file, opening with its generator line.
     pub fn write(&self, generator: &str) -> String {
-        let mut text = format!("# {generator}\n[opamp]\nmiller_side_um = {}\n\n[opamp.devices]\n", um(self.miller_side));
+        let mut text = format!(
+            "# {generator}\n[cunit]\nside_um = {}\n\n[opamp]\nmiller_side_um = {}\n\n[opamp.devices]\n",
+            um(self.cunit_side),
+            um(self.miller_side)
+        );
         for (name, device) in &self.devices {
             let kind = match device.kind {
                 Kind::Nmos => "nmos",
@@ -272,6 +281,7 @@ impl Sizes {
         #[derive(Deserialize)]
         #[serde(deny_unknown_fields)]
         struct File {
+            cunit: CunitFile,
             opamp: OpampFile,
             #[serde(default)]
             switches: BTreeMap<String, SwitchFile>,
@@ -304,6 +314,11 @@ impl Sizes {
         }
         #[derive(Deserialize)]
         #[serde(deny_unknown_fields)]
+        struct CunitFile {
+            side_um: f64,
+        }
+        #[derive(Deserialize)]
+        #[serde(deny_unknown_fields)]
         struct OpampFile {
             miller_side_um: f64,
             devices: BTreeMap<String, DeviceFile>,
@@ -318,6 +333,8 @@ impl Sizes {
         }
         let file: File = toml::from_str(text).map_err(|error| format!("sizes {source} are not valid: {error}"))?;
         let nm = |value: f64| (value * 1000.0).round() as i32;
+        let cunit_side = nm(file.cunit.side_um);
+        crate::design::Cunit::new(cunit_side, cunit_side).map_err(|error| format!("sizes {source}: {error}"))?;
         let mut devices = BTreeMap::new();
         for (name, device) in file.opamp.devices {
             if device.ng == 0 || device.w_um <= 0.0 || device.l_um <= 0.0 {
@@ -360,7 +377,7 @@ impl Sizes {
                 (key, predict::Recorded { corner: entry.corner, vdd: entry.vdd, vin: entry.vin, prediction })
             })
             .collect();
-        Ok(Sizes { devices, miller_side: nm(file.opamp.miller_side_um), switches, predictions })
+        Ok(Sizes { cunit_side, devices, miller_side: nm(file.opamp.miller_side_um), switches, predictions })
     }
 }
 

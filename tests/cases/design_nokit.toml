@@ -8,5 +8,4 @@ pmos_width_um = 5.0
 pmos_length_um = 0.4
 
 [cunit]
-width_um = 9.0
-length_um = 12.5
+capacitance_ff = 250
