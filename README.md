@@ -6,10 +6,10 @@ leasizer is written in Rust. It builds gm/ID tables of both hv devices from ngsp
 
 ## Use
 
-    make          # gm/ID tables into build/tables/, op-amp and switch sizes into design/sizes.toml, netlists into cells/ and layouts into build/gds/
+    make          # gm/ID tables into build/tables/, op-amp, switch and unit sizes into design/sizes.toml, netlists into cells/ and layouts into build/gds/
     make test     # the tables, the Rust tests, then leasizer's own layout checks on the built GDS
 
-Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp and the switches from them and predicts the op-amp's gain, GBW, phase margin, noise and supply current (docs/opamp.md), `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
+Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp, the switches and the unit capacitor and predicts the op-amp's gain, GBW, phase margin, noise and supply current (docs/opamp.md), `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
 
 ## Sign-off
 
@@ -24,12 +24,12 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 | feedback_switch | a, b, en, en_b, vdd, vss | transmission gate, hv NMOS in a p+ guard ring and hv PMOS in an NWell with an n+ guard ring | 82.57 um2 | 4.05 fF |
 | reset_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 16 rhigh segments of 0.5 um x 30 um in series to b | 545.41 um2 | 71.28 fF |
 | sample_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 13 rhigh segments of 0.5 um x 5 um in series to b | 140.72 um2 | 14.85 fF |
-| cunit | top, bottom | one cap_cmim unit, TopMetal1 top plate, Metal5 bottom plate | 104.04 um2 | 3.41 fF |
+| cunit | top, bottom | one cap_cmim unit of 125 fF, 9.08 um square, TopMetal1 top plate, Metal5 bottom plate | 105.68 um2 | 3.44 fF |
 | opamp | inp, inn, out, ibias, vdd, vss | rail-to-rail class-AB op-amp (docs/opamp.md), netlisted only | not drawn yet | not drawn yet |
 
-Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the sizes of issue 8 (docs/cells.md).
+Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the switch sizes of issue 8 and the unit of issue 10 (docs/cells.md).
 
-The sizing targets of the op-amp and the switches are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md). The unit capacitor is 9 um x 9 um, given in design/channel.toml. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr) and the reset-window study deck that `make reset-window` runs.
+The sizing targets of the op-amp, the switches and the unit capacitor are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md, docs/cells.md). The netlister and the tiler read the sizes. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr) and the reset-window study deck that `make reset-window` runs.
 
 ## Tools
 

@@ -43,7 +43,18 @@ The tile draws only what it can draw faithfully. It refuses a circuit, with a me
 
 ## cunit
 
-One cap_cmim unit, 9 um x 9 um of MIM. The Metal5 bottom plate encloses the MIM by MIM.c. The TopMetal1 top plate is kept 0.6 um inside the MIM, the MIM.e distance, and reaches the MIM through an 8 x 8 array of TopVia1. The bottom pin sits on the Metal5 margin outside the MIM, because Magic reads Metal5 under the MIM as the capacitor itself.
+One cap_cmim unit, a square of MIM sized for a capacitance at the typical corner. Four units make C1 or C2 (0.5 pF each) and sixteen make C3, so an error in the unit shows directly in every uncalibrated Cx reading. The target of 125 fF is in design/channel.toml, and `leasizer size` solves the kit's area term (1.5 fF/um2) and edge term (40 aF/um of perimeter) for the side, which it rounds to the 10 nm step and writes into design/sizes.toml. The netlister and the tiler draw the unit from that side. For 125 fF the side is 9.08 um, which gives 125.122 fF, 0.1 % over the target. The 9 um unit drawn before gave 122.94 fF and would have read every Cx 1.7 % high.
+
+| Quantity | Value |
+|---|---|
+| target | 125 fF |
+| side | 9.08 um |
+| closed form, area plus edge | 125.122 fF |
+| ngspice at tt (cap_typ, 27 C), 1 MHz | 125.122 fF |
+
+The ngspice figure is from `cargo test --release --locked --test cunit -- --nocapture` on 2026-12-23. Its test drives the top plate of the committed cells/cunit.spice with 1 V at 1 MHz, grounds the bottom plate and takes the capacitance from the plate current. It must lie within 0.1 % of the closed form, so a unit of twice the area fails, and so does a missing or unparsed ngspice output. Because the capacitance is symmetric in width and length, a swap of the two cannot show here. That is caught by the netlister's own test on a rectangular unit (tests/netlist.rs). `leasizer size` refuses a target whose square would break MIM.f or MIM.g or leave no room for the top plate.
+
+The Metal5 bottom plate encloses the MIM by MIM.c. The TopMetal1 top plate is kept 0.6 um inside the MIM, the MIM.e distance, and reaches the MIM through an 8 x 8 array of TopVia1. The bottom pin sits on the Metal5 margin outside the MIM, because Magic reads Metal5 under the MIM as the capacitor itself.
 
 | Port | Layer | Function |
 |---|---|---|
@@ -52,14 +63,16 @@ One cap_cmim unit, 9 um x 9 um of MIM. The Metal5 bottom plate encloses the MIM 
 
 ## Results
 
-The figures are from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the sizes of issue 8 (16 and 13 segments) in the commit that records them (build/signoff/channel/report.json). DRC, LVS and extraction pass for all four cells. The area is signoff's CELL.area_um2 and the wiring capacitance its CELL.wiring_fF.
+The figures are from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the switch sizes of issue 8 (16 and 13 segments) and the 9.08 um unit of issue 10, in the commit that records them (build/signoff/channel/report.json). DRC, LVS and extraction pass for all four cells. The area is signoff's CELL.area_um2 and the wiring capacitance its CELL.wiring_fF.
 
 | Cell | Size | Area | Wiring capacitance | Extraction |
 |---|---|---|---|---|
 | feedback_switch | 5.71 um x 14.46 um | 82.57 um2 | 4.05 fF | parasitics = "rc" |
 | reset_switch | 17.47 um x 31.22 um | 545.41 um2 | 71.28 fF | parasitics = "rc" |
 | sample_switch | 15.43 um x 9.12 um | 140.72 um2 | 14.85 fF | parasitics = "rc" |
-| cunit | 10.2 um x 10.2 um | 104.04 um2 | 3.41 fF | parasitics = "c" |
+| cunit | 10.28 um x 10.28 um | 105.68 um2 | 3.44 fF | parasitics = "c" |
+
+Of the 3.44 fF of the extracted cunit, 0.43 fF lies between the plates beside the device, so the extracted unit is 125.55 fF, 0.44 % over its target. The rest lies from the plates to the substrate, 1.89 fF on the bottom plate and 1.13 fF on the top plate.
 
 In the extracted reset_switch, 68.4 fF of the 71.28 fF sits on capacitors that touch a net inside the resistor chain (summed from its extracted netlist). LVS compares the resistor sizes after merging the series segments, but not their bodies.
 

@@ -30,7 +30,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | Finding | Covered by | State |
 |---|---|---|
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
-| R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um; the unit in design/channel.toml is still 9 um, and channel_gain's cx_error_pct | step 4 |
+| R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct | unit built; cx_error_pct in step 4 |
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside; channel_idd's bias figure | op-amp built; channel in step 4 |
