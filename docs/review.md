@@ -9,7 +9,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
 | R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 75750 V/V against 77440 V/V, GBW 6.46 MHz against 5.81 MHz, phase margin 71.0 degrees against 77.7) | rows and prediction built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
-| R4, fast drive edge pulls inn below ground | lowest and highest inn printed by each channel bench, a bench test holding them within 0.1 V of the rails, the 100 ns case kept as a listed INL case | step 4 |
+| R4, fast drive edge pulls inn below ground | lowest and highest inn printed by each channel bench, a bench test holding them within 0.1 V of the rails, the 100 ns case kept as a listed INL case | channel_gain prints inn_min and inn_max over its three transients, and our rows inn_low (at least -0.1 V) and inn_high (at most 3.4 V) judge them at every corner, 0.438 V to 0.558 V on the schematic (docs/channel.md); the rows are stretch rows until the channel layout exists, because the locked pending list has no row for their extracted items; channel_inl, channel_noise and the 100 ns case are step 4 and 5 |
 | R5, MIM corners move the gain by 10 % | channel_inl with its staircase set per corner, channel_gain at VMID = 0.5 V, staircase end points printed | step 4, all corners in step 8 |
 | R6, noise injected at a shared vmid reads low | vpark port of its own, the static trnoise-against-.noise test and the injection-gain test in channel_noise | step 5 |
 | R7, switching noise transient too long | bench CPU times printed by CI, the long run at tt recorded in docs | step 5, timed in step 8 |
@@ -43,5 +43,5 @@ The three cases were read against the plan and the arithmetic of each was recomp
 | Case | What fails | Rule for the part | Pending row |
 |---|---|---|---|
 | 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl* |
-| 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel:spec:cx_recovery_calibrated* |
+| 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel_gain takes every reading against a static-drive cycle at the same setting, and tests/gain_bench.rs holds 2.5 mV in each op-amp to under 0.003 % calibrated (docs/channel.md); the mismatch runs remain open under channel:spec:cx_recovery_calibrated |
 | 3, no limit on stray capacitance at inn | A noise gain of 4.7 at Cf = 0.45 pF means 1.665 pF at inn. 2 pF of pad and wire more raises A1's frozen noise from 250 uV to about 550 uV with a small S1, past 500 uV, and lowers the reset loop's pole, which costs phase margin. | The largest stray capacitance at inn is agreed with the instrument group and stated in the datasheet, and it is connected from inn to vss in the channel benches and in opamp_loop's charge-amplifier and reset loops. Until a figure is agreed, the benches carry the case's 2 pF. | built in opamp_loop's charge-amplifier loop (2 pF from inn to vss, 84 to 88 degrees) and in its reset loops (2 pF with Cx = 1.1 pF, 68.13 degrees or more); still open for the channel benches (channel:spec:output_noise*) and handover:datasheet |
