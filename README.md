@@ -29,7 +29,7 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 
 Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the sizes of issue 8 (docs/cells.md).
 
-The sizing targets of the op-amp and the switches are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md). The unit capacitor is 9 um x 9 um, given in design/channel.toml. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr) and the reset-window study deck that `make reset-window` runs.
+The sizing targets of the op-amp and the switches are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md). The unit capacitor is 9 um x 9 um, given in design/channel.toml. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr, channel_inl, channel_idd; docs/channel.md) and the reset-window study deck that `make reset-window` runs.
 
 ## Tools
 

@@ -9,8 +9,8 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
 | R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 75750 V/V against 77440 V/V, GBW 6.46 MHz against 5.81 MHz, phase margin 71.0 degrees against 77.7) | rows and prediction built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
-| R4, fast drive edge pulls inn below ground | lowest and highest inn printed by each channel bench, a bench test holding them within 0.1 V of the rails, the 100 ns case kept as a listed INL case | step 4 |
-| R5, MIM corners move the gain by 10 % | channel_inl with its staircase set per corner, channel_gain at VMID = 0.5 V, staircase end points printed | step 4, all corners in step 8 |
+| R4, fast drive edge pulls inn below ground | channel_inl prints the lowest and highest inn over its four transients and channel_idd over its sweep, and our own rows (inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner (lowest 0.103 V, ss_hot, in channel_inl); the 100 ns case is the same deck at tt with its own rows (inl_fast_edge*): INL 0.0101 %, but inn falls to -0.327 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs holds the lowest and highest inn over every transient (docs/channel.md) | built on the schematic for channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_gain and channel_noise add theirs with those benches |
+| R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain at VMID = 0.5 V | channel_inl built on the schematic at all nine corners (2026-12-23); channel_gain with that bench |
 | R6, noise injected at a shared vmid reads low | vpark port of its own, the static trnoise-against-.noise test and the injection-gain test in channel_noise | step 5 |
 | R7, switching noise transient too long | bench CPU times printed by CI, the long run at tt recorded in docs | step 5, timed in step 8 |
 | R8, switch noise left out of the budget | channel_noise with every quadrature term printed as its own figure | step 5 |
@@ -23,7 +23,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | capacitor-only cells extracted with parasitics = "c" | cunit in signoff/channel.toml, whose pex passes in CI | built |
 | signed step in the gain formula | channel_gain and the Verilog-A model's gain against the transistor channel | step 4 |
 | tables sweep VSB to 2 V | the table sweep decks (VSB from 0 V to 2 V in seven steps, docs/gmid.md) | built |
-| largest offset step over the 40 samples recorded beside the INL figure | opamp_offset's vos_step over the 40 samples, judged by our own stretch row offset_step (2 mV in every sample, from half the INL limit) | op-amp part built on the schematic, 2.42 mV at sample 38, over the 2 mV aim (docs/opamp.md); beside the INL figure once channel_inl exists (step 4) |
+| largest offset step over the 40 samples recorded beside the INL figure | opamp_offset's vos_step over the 40 samples, judged by our own stretch row offset_step (2 mV in every sample, from half the INL limit) | op-amp part built on the schematic, 2.42 mV at sample 38, over the 2 mV aim (docs/opamp.md); recorded beside the INL figures in docs/channel.md |
 
 ## Review of the op-amp, switch and channel steps
 
@@ -33,7 +33,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um; the unit in design/channel.toml is still 9 um, and channel_gain's cx_error_pct | step 4 |
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
-| R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside; channel_idd's bias figure | op-amp built; channel in step 4 |
+| R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd prints the current of each op-amp's ibias diode, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the probe names a device, so it moves to a labelled net when the channel is drawn |
 | R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
 
 ## Second review
