@@ -2,7 +2,7 @@
 
 The channel is the thesis's switched-capacitor charge amplifier built around two of our op-amps. The sensor Cx sits between the square-wave drive and inn, A1's inverting input, which the loop holds at vmid. C1 (four units) is always across inn and gout, and C2 (four more) joins it through S2 when fbsel is high, or parks on vpark through S3 when it is low, so the feedback is 0.5 pF or 1 pF. S1 resets the feedback while the drive is high, S4 samples gout onto C3 (16 units) in the low half-period, and the follower A2 drives out. `leasizer netlist` writes cells/channel.spice from design/channel.toml and design/sizes.toml.
 
-The channel (cells/channel.spice, written by `leasizer netlist`) is the charge amplifier A1 with its feedback C1 and C2, the four switches S1 to S4, the hold capacitor C3 and the follower A2, all from the cells of docs/cells.md, docs/opamp.md and docs/switches.md. Three local inverters make the complementary gate signals of reset, sample and fbsel. The 10 uA reference at ibias goes into an NMOS diode (bn), whose mirror (bm) feeds a PMOS diode (bpd), and two PMOS outputs of that diode (bp1, bp2) each source 10 uA into the ibias pin of one op-amp.
+The cells are those of docs/cells.md, docs/opamp.md and docs/switches.md, and every unit is a repeated cunit instance of 125 fF. Three local inverters make the complementary gate signals of reset, sample and fbsel. The 10 uA reference at ibias goes into an NMOS diode (bn), whose mirror (bm) feeds a PMOS diode (bpd), and two PMOS outputs of that diode (bp1, bp2) each source 10 uA into the ibias pin of one op-amp.
 
 ## Gain bench
 
@@ -31,35 +31,35 @@ tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal swit
 
 ### Results
 
-From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, on the schematic (the channel has no layout yet), with the 9 um unit of 122.9 fF. At tt:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with the 125 fF unit, on the schematic (the channel has no layout yet). At tt:
 
 | Cx | cx_error_pct at 0.5 pF | cx_error_pct at 1 pF | cal_error_pct at 0.5 pF | cal_error_pct at 1 pF | ratio_error_pct |
 |---|---|---|---|---|---|
-| 0.5 pF | 1.6679 | 1.6776 | reference | reference | 0.0096 |
-| 998 fF | 1.6784 | 1.6730 | 0.0103 | 0.0046 | 0.0053 |
-| 1.103 pF | 1.6720 | 1.6761 | 0.0041 | 0.0015 | 0.0040 |
+| 0.5 pF | 0.1061 | 0.0958 | reference | reference | 0.0102 |
+| 998 fF | 0.0937 | 0.1006 | 0.0124 | 0.0047 | 0.0069 |
+| 1.103 pF | 0.1007 | 0.0984 | 0.0054 | 0.0026 | 0.0023 |
 
-cx_recovery misses its 1 % row by the 1.7 % that four 122.9 fF units leave (design review R13). A scratch copy with the unit at 9.08 um gave cx_error_pct of 0.094 % to 0.106 % at tt (`signoff sim signoff/channel.toml channel_gain --corner tt`, 2026-12-23). Over all nine corners:
+cx_recovery holds with 0.106 % at worst against its 1 % row. The unit itself is 0.1 % over 125 fF (9.08 um on the 10 nm step). With the earlier 9 um unit of 122.9 fF every Cx read 1.67 % to 1.68 % high (design review R13). Over all nine corners:
 
-| Corner | cx_error_pct (not judged) | Worst cal_error_pct | Worst ratio_error_pct | inn_min | inn_max | CPU |
-|---|---|---|---|---|---|---|
-| tt | 1.668 to 1.678 % | 0.0103 % (998 fF, 0.5 pF) | 0.0096 % (0.5 pF) | 0.4453 V | 0.5512 V | 16.9 s |
-| ss_hot | 7.443 to 7.499 % | 0.0546 % (998 fF, 1 pF) | 0.0607 % (0.5 pF) | 0.4378 V | 0.5584 V | 15.9 s |
-| ss_cold | 7.443 to 7.453 % | 0.0116 % (998 fF, 0.5 pF) | 0.0085 % (998 fF) | 0.4523 V | 0.5448 V | 19.1 s |
-| ff_hot | 12.716 to 12.754 % | 0.0341 % (998 fF, 1 pF) | 0.0216 % (998 fF) | 0.4386 V | 0.5560 V | 17.9 s |
-| ff_cold | 12.848 to 12.865 % | 0.0049 % (998 fF, 0.5 pF) | 0.0143 % (1.103 pF) | 0.4538 V | 0.5432 V | 20.2 s |
-| sf_hot | 1.628 to 1.706 % | 0.0585 % (998 fF, 1 pF) | 0.0678 % (0.5 pF) | 0.4389 V | 0.5568 V | 17.4 s |
-| sf_cold | 1.663 to 1.705 % | 0.0413 % (1.103 pF, 0.5 pF) | 0.0366 % (0.5 pF) | 0.4535 V | 0.5437 V | 20.0 s |
-| fs_hot | 1.643 to 1.690 % | 0.0377 % (998 fF, 1 pF) | 0.0458 % (0.5 pF) | 0.4379 V | 0.5579 V | 17.2 s |
-| fs_cold | 1.695 to 1.706 % | 0.0101 % (998 fF, 0.5 pF) | 0.0105 % (998 fF) | 0.4527 V | 0.5444 V | 20.7 s |
+| Corner | Worst cal_error_pct | Worst ratio_error_pct | inn_min | inn_max |
+|---|---|---|---|---|
+| tt | 0.0124 % | 0.0102 % | 0.4463 V | 0.5503 V |
+| ss_hot | 0.0546 % | 0.0609 % | 0.4389 V | 0.5574 V |
+| ss_cold | 0.0105 % | 0.0080 % | 0.4532 V | 0.5441 V |
+| ff_hot | 0.0335 % | 0.0290 % | 0.4397 V | 0.5550 V |
+| ff_cold | 0.0111 % | 0.0097 % | 0.4546 V | 0.5425 V |
+| sf_hot | 0.0569 % | 0.0637 % | 0.4399 V | 0.5558 V |
+| sf_cold | 0.0318 % | 0.0291 % | 0.4543 V | 0.5429 V |
+| fs_hot | 0.0415 % | 0.0489 % | 0.4390 V | 0.5569 V |
+| fs_cold | 0.0061 % | 0.0073 % | 0.4535 V | 0.5436 V |
 
-cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0585 % and 0.0678 %, both at sf_hot. inn stays between 0.438 V and 0.558 V, well inside the 0.1 V from either rail that design review R4 asks. The own rows inn_low and inn_high judge that, but as stretch rows for now, which gate nothing. Their extracted items would fail until the channel is drawn, and the locked pending list has no row that could hold them. The CPU time is that of the spec run's nine decks, rerun from build/signoff/channel/spec/channel_gain with `/usr/bin/time` and the kit's .spiceinit. It is 165.3 s in all, 15.9 s to 20.7 s a corner, against the plan's 1.5 CPU-min a corner after extraction. The machine was shared, and the same figures took 150.8 s in an earlier run of the day.
+cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0569 % and 0.0637 %, both at sf_hot. inn stays between 0.439 V and 0.558 V, well inside the 0.1 V from either rail that design review R4 asks, and our own rows cx_recovery_inn_min and cx_recovery_inn_max judge it at every corner. The CPU time of the bench, from the spec run of the 9 um unit on 2026-12-23 rerun from build/signoff/channel/spec/channel_gain with `/usr/bin/time` and the kit's .spiceinit, was 165.3 s over its nine decks, 15.9 s to 20.7 s a corner, against the plan's 1.5 CPU-min a corner after extraction. It was not remeasured with the 125 fF unit.
 
 ### Memory in the op-amps
 
 Each op-amp's NMOS pair is off below its hand-over (about 1.5 V at tt), and its tail node (ns) is then held by leakage alone. In this bench A1's inputs sit at 0.5 V, so its tail floats throughout, and A2's floats whenever the hold is below the hand-over. The node moves slowly after A2's input falls and couples into the 2 pF hold through the pair's gate capacitance. In a scratch run at tt, a static cycle that followed a step at 1 pF feedback (held level 1.62 V) read 0.34 mV above the static cycle's steady level. The bench therefore orders its cycles so that the held level only rises.
 
-The same node makes ngspice's operating point uncertain. At ss_cold the operating point at reltol = 1e-4 put A1's tail at 0.515 V, and at 1e-5 at 0.246 V, and the held outputs of the two runs then differed by up to 1.5 mV. The figures of the bench were checked against two scratch variants on 2026-12-23: one with every cycle repeated three times and read on the third, and one at reltol = 1e-5.
+The same node makes ngspice's operating point uncertain. At ss_cold the operating point at reltol = 1e-4 put A1's tail at 0.515 V, and at 1e-5 at 0.246 V, and the held outputs of the two runs then differed by up to 1.5 mV. The figures of the bench, with the 9 um unit, were checked against two scratch variants on 2026-12-23: one with every cycle repeated three times and read on the third, and one at reltol = 1e-5.
 
 | Corner | Bench: cal, ratio | Three cycles each: cal, ratio | reltol = 1e-5: cal, ratio |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The three variants agree within 0.06 percentage points, which is the size of the
 
 tests/faults/cf_unit_short.patch is the netlist half of the fault. The netlister ties the bottom plate of the first C1 unit to its top plate, so the unit sits on inn alone and C1 is three units. The spec run simulates the committed cells/channel.spice, so the [[fault]] entry rebuilds it in the copy with `make netlist` before the row cx_recovery is run. The tiler's half comes with the feedback array's layout.
 
-`signoff run signoff/channel.toml --only faults -v` on 2026-12-23 could not judge it: "spec:cx_recovery fails without the fault too, so it can catch nothing", because the clean schematic misses the row with the 9 um unit. The fault is therefore listed as pending. In a scratch copy with the unit at 9.08 um, the same check passed: "caught by spec:cx_recovery/schematic: 33.20491 % (at most 1) at tt; 6 values from 14.175 to 33.205". With the 9 um unit, a scratch run of the tt deck on the faulted netlist read 0.5 pF and 998 fF 35.6 % high at 0.5 pF feedback and every Cx 16.2 % high at 1 pF, while 1.103 pF at 0.5 pF feedback clipped at the rail (26.9 %).
+The whole `signoff run signoff/channel.toml -v` of 2026-12-23 caught it: "caught by spec:cx_recovery/schematic: 33.20491 % (at most 1) at tt; 6 values from 14.175 to 33.205". Before the unit was sized to 125 fF the clean schematic missed cx_recovery, and signoff could not judge the fault ("spec:cx_recovery fails without the fault too, so it can catch nothing").
 ## INL bench
 
 benches/channel_inl.sp puts Cx = 1 pF between the drive and inn, 2 pF from inn to vss and 10 pF on out, with VMID = vpark = 0.2 V. The drive is a square wave of 1 V times the product of two bench sources, a DC level top and a staircase stair that counts down from 11 to 0 one step per cycle, divided by 11. A falling edge of height top times stair / 11 then raises gout by that step times Cx / Cf. The transients run with reltol = 1e-4 and a 100 ns maximum step, as the plan asks.
@@ -120,36 +120,36 @@ tests/channel_benches.rs runs the bench as it is around a behavioural channel: a
 
 ### Results
 
-From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, on the schematic (the channel layout is not drawn yet):
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with the 125 fF unit, on the schematic (the channel layout is not drawn yet):
 
 | Corner | Gain, 0.5 pF | INL, 0.5 pF | Gain, 1 pF | INL, 1 pF | inn, lowest | inn, highest |
 |---|---|---|---|---|---|---|
-| tt | 2.0295 | 0.0112 % | 1.0148 | 0.0109 % | 0.125 V | 0.262 V |
-| ss_hot | 1.8469 | 0.0054 % | 0.9233 | 0.0058 % | 0.103 V | 0.279 V |
-| ss_cold | 1.8484 | 0.0120 % | 0.9238 | 0.0188 % | 0.127 V | 0.381 V |
-| ff_hot | 2.2485 | 0.0155 % | 1.1243 | 0.0150 % | 0.125 V | 0.261 V |
-| ff_cold | 2.2528 | 0.0127 % | 1.1262 | 0.0083 % | 0.144 V | 0.247 V |
-| sf_hot | 2.0282 | 0.0090 % | 1.0139 | 0.0114 % | 0.115 V | 0.269 V |
-| sf_cold | 2.0307 | 0.0173 % | 1.0150 | 0.0081 % | 0.137 V | 0.283 V |
-| fs_hot | 2.0289 | 0.0139 % | 1.0142 | 0.0109 % | 0.113 V | 0.271 V |
-| fs_cold | 2.0339 | 0.0095 % | 1.0150 | 0.0086 % | 0.136 V | 0.281 V |
+| tt | 1.9941 | 0.0180 % | 0.9971 | 0.0114 % | 0.125 V | 0.262 V |
+| ss_hot | 1.8148 | 0.0052 % | 0.9072 | 0.0074 % | 0.103 V | 0.279 V |
+| ss_cold | 1.8162 | 0.0110 % | 0.9077 | 0.0240 % | 0.127 V | 0.386 V |
+| ff_hot | 2.2093 | 0.0121 % | 1.1047 | 0.0147 % | 0.125 V | 0.261 V |
+| ff_cold | 2.2137 | 0.0121 % | 1.1065 | 0.0079 % | 0.144 V | 0.247 V |
+| sf_hot | 1.9928 | 0.0123 % | 0.9962 | 0.0094 % | 0.115 V | 0.269 V |
+| sf_cold | 1.9952 | 0.0150 % | 0.9973 | 0.0073 % | 0.137 V | 0.287 V |
+| fs_hot | 1.9936 | 0.0124 % | 0.9965 | 0.0116 % | 0.113 V | 0.271 V |
+| fs_cold | 1.9984 | 0.0084 % | 0.9973 | 0.0094 % | 0.136 V | 0.285 V |
 
 | Row | Bar | Worst | Where |
 |---|---|---|---|
-| inl | <= 0.1 % | 0.0188 % | ss_cold, 1 pF |
+| inl | <= 0.1 % | 0.0240 % | ss_cold, 1 pF |
 | inl_inn_min | >= -0.1 V | 0.103 V | ss_hot |
-| inl_inn_max | <= 3.4 V | 0.381 V | ss_cold |
-| inl_stair_bottom | 0.18 V to 0.22 V | 0.1985 V to 0.2004 V | ff_hot and ff_cold |
-| inl_stair_top | 3.08 V to 3.12 V | 3.0993 V to 3.1008 V | ss_cold and ff_hot |
-| inl_fast_edge | <= 0.1 % | 0.0101 % | tt, 1 pF |
-| inl_fast_edge_inn_min | >= -0.1 V | -0.327 V, missed | tt |
-| inl_fast_edge_inn_max | <= 3.4 V | 0.656 V | tt |
+| inl_inn_max | <= 3.4 V | 0.386 V | ss_cold |
+| inl_stair_bottom | 0.18 V to 0.22 V | 0.1984 V to 0.2004 V | ff_hot and sf_cold |
+| inl_stair_top | 3.08 V to 3.12 V | 3.0993 V to 3.1009 V | ss_cold and ff_hot |
+| inl_fast_edge | <= 0.1 % | 0.0130 % | tt |
+| inl_fast_edge_inn_min | >= -0.1 V | -0.334 V, missed | tt |
+| inl_fast_edge_inn_max | <= 3.4 V | 0.663 V | tt |
 
-The gain follows the MIM corners (1.85 at ss and 2.25 at ff for the 0.5 pF setting), and the staircase set from it ends within 0.8 mV of 3.1 V everywhere. At tt the gain reads 1.5 % over the nominal Cx / Cf of 2, mostly because the 9 um unit is 122.9 fF and C1 is 491.8 fF (design review R13), and the staircase takes that up too. INL is under a fifth of the limit at every corner and setting. Rerunning the tt deck at reltol = 1e-5 and 1e-6 gave 0.0095 % and 0.0096 % at 0.5 pF, and 0.0112 % and 0.0113 % at 1 pF, so the figures at 1e-4 lie within about 0.002 % of converged ones. This INL leaves out mismatch. Adding the follower's offset over 40 mismatch samples to these points (second review, case 1) is not built yet and stays in the reason of the pending row channel:spec:inl. Beside it, the follower's largest offset step over those samples is 2.42 mV (sample 38, offset_step in docs/opamp.md).
+The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setting), and the staircase set from it ends within 1 mV of 3.1 V everywhere. At tt the gain reads 0.3 % under the nominal Cx / Cf of 2 with the 125 fF unit, where the 9 um unit of the first runs read 1.5 % over. INL is under a quarter of the limit at every corner and setting. With the 9 um unit, rerunning the tt deck at reltol = 1e-5 and 1e-6 gave figures within about 0.002 % of those at 1e-4, so the bench's figures are converged to that level. This INL leaves out mismatch. Adding the follower's offset over 40 mismatch samples to these points (second review, case 1) is not built yet and stays in the reason of the pending row channel:spec:inl. Beside it, the follower's largest offset step over those samples is 2.42 mV (sample 38, offset_step in docs/opamp.md).
 
-With 100 ns drive edges INL still holds (0.0088 % and 0.0101 %), but inn falls to -0.327 V and rises to 0.656 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
+With 100 ns drive edges INL still holds (0.0130 % at worst), but inn falls to -0.334 V and rises to 0.663 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
 
-channel_inl took 413 s of CPU over its nine corner runs (42 s to 52 s each) and 47 s for the fast case, measured by rerunning the run's decks with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
+channel_inl took 413 s of CPU over its nine corner runs (42 s to 52 s each) and 47 s for the fast case, measured with the 9 um unit by rerunning that run's decks with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
 
 ## Supply-current bench
 

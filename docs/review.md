@@ -9,7 +9,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
 | R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 75750 V/V against 77440 V/V, GBW 6.46 MHz against 5.81 MHz, phase margin 71.0 degrees against 77.7) | rows and prediction built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
-| R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0101 %, but inn falls to -0.327 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
+| R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0130 %, but inn falls to -0.334 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
 | R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain runs at VMID = 0.5 V at every corner | built on the schematic at all nine corners (2026-12-23) |
 | R6, noise injected at a shared vmid reads low | vpark port of its own, the static trnoise-against-.noise test and the injection-gain test in channel_noise | step 5 |
 | R7, switching noise transient too long | bench CPU times printed by CI, the long run at tt recorded in docs | step 5, timed in step 8 |
@@ -30,7 +30,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | Finding | Covered by | State |
 |---|---|---|
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
-| R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct | unit built; cx_error_pct in step 4 |
+| R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct holds the four-unit feedback to 0.106 % at tt (`signoff run signoff/channel.toml -v`, 2026-12-23) | built on the schematic |
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd prints the current of each op-amp's ibias diode, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the probe names a device, so it moves to a labelled net when the channel is drawn |
@@ -38,10 +38,10 @@ This is our table of the faults found in the plan, with the test or run that cov
 
 ## Second review
 
-The three cases were read against the plan and the arithmetic of each was recomputed (`python3` on the case's own numbers). No simulation could show them yet, because neither the op-amp nor the channel is built. Each holds for the plan, so its rule is written below and the case is kept in the reason of the pending row of the part it concerns, until the bench that covers it is built.
+The three cases were read against the plan and the arithmetic of each was recomputed (`python3` on the case's own numbers). When they were read, no simulation could show them, because neither the op-amp nor the channel was built. Each holds for the plan, so its rule is written below and the case is kept in the reason of the pending row of the part it concerns, until the bench that covers it is built. The channel benches now carry the rules of cases 2 and 3 on the schematic, and the mismatch runs of cases 1 and 2 are still to be built.
 
 | Case | What fails | Rule for the part | Pending row |
 |---|---|---|---|
-| 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl* |
+| 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl (the mismatch runs are not built; channel_inl holds the nominal INL to 0.024 % on the schematic) |
 | 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel_gain takes every reading against a static-drive cycle at the same setting, and tests/gain_bench.rs holds 2.5 mV in each op-amp to under 0.003 % calibrated (docs/channel.md); the mismatch runs remain open under channel:spec:cx_recovery_calibrated |
 | 3, no limit on stray capacitance at inn | A noise gain of 4.7 at Cf = 0.45 pF means 1.665 pF at inn. 2 pF of pad and wire more raises A1's frozen noise from 250 uV to about 550 uV with a small S1, past 500 uV, and lowers the reset loop's pole, which costs phase margin. | The largest stray capacitance at inn is agreed with the instrument group and stated in the datasheet, and it is connected from inn to vss in the channel benches and in opamp_loop's charge-amplifier and reset loops. Until a figure is agreed, the benches carry the case's 2 pF. | built in opamp_loop's charge-amplifier loop (2 pF from inn to vss, 84 to 88 degrees) and in its reset loops (2 pF with Cx = 1.1 pF, 68.13 degrees or more); still open for the channel benches (channel:spec:output_noise*) and handover:datasheet |
