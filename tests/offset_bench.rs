@@ -125,3 +125,87 @@ fn psrr_off_its_operating_point_is_not_measured() {
     let (figures, text) = psrr_run("psrr_near", 1e-3, 4.8e-3);
     assert!((figures["dc_error_v"] - 4.8e-3).abs() < 1e-7 && figures.contains_key("psrr_db"), "{text}");
 }
+
+/// benches/channel_mismatch.sp around the same behavioural follower.
+fn mismatch_run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
+    let bench = std::fs::read_to_string("benches/channel_mismatch.sp").expect("benches/channel_mismatch.sp");
+    let start = bench.find(".option").expect("the bench has an .option line before its control block");
+    let deck = format!(
+        "* mismatch bench with a behavioural follower\n\
+         vdd vdd 0 3.3\n\
+         vin inp 0 dc 1.65\n\
+         bamp out 0 v = v(inp) + {offset}\n\
+         {}",
+        &bench[start..]
+    );
+    let folder = PathBuf::from("target/test-runs").join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let mut figures = HashMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        if let Ok(value) = value.trim().parse::<f64>() {
+            figures.insert(name.trim().to_string(), value);
+        }
+    }
+    (figures, text)
+}
+
+/// The bench's two figures in closed form for an offset that steps by `step` volts at `at` volts.
+fn mismatch_closed_form(step: f64, at: f64) -> (f64, f64) {
+    let offset = |level: f64| if level < at - 1e-9 { 0.0 } else { step };
+    let levels: Vec<f64> = (0..59).map(|index| 0.2 + 0.05 * index as f64).collect();
+    let ends = (offset(levels[0]), offset(levels[58]));
+    let inl = levels
+        .iter()
+        .enumerate()
+        .map(|(index, level)| (offset(*level) - ends.0 - (ends.1 - ends.0) * index as f64 / 58.0).abs())
+        .fold(0.0, f64::max)
+        / 2.9
+        * 100.0;
+    let mut cal: f64 = 0.0;
+    for feedback in [0.5e-12, 1e-12] {
+        let reference = 0.5e-12 / feedback;
+        let reference_shift = offset(0.5 + reference) - offset(0.5);
+        for sensor in [998e-15, 1.103e-12] {
+            let reading = sensor / feedback;
+            let shift = offset(0.5 + reading) - offset(0.5);
+            cal = cal.max(((reading + shift) / (reference + reference_shift) * reference / reading - 1.0).abs());
+        }
+    }
+    (inl, 100.0 * cal)
+}
+
+#[test]
+fn offset_parts_match_their_closed_form_on_either_side_of_a_step() {
+    // up 2 mV at 2.0 V: the worst INL point lies just below the step, the worst reading at 0.5 pF
+    let (figures, text) = mismatch_run("mismatch_step_up", &levels_at("2.0", "0", "2m"));
+    let (inl, cal) = mismatch_closed_form(2e-3, 2.0);
+    assert!((figures["inl_offset_pct"] - inl).abs() < 1e-6, "inl_offset_pct {} against {inl}: {text}", figures["inl_offset_pct"]);
+    assert!((figures["cal_offset_pct"] - cal).abs() < 1e-6, "cal_offset_pct {} against {cal}", figures["cal_offset_pct"]);
+    assert!((inl - 1.2069e-3 / 2.9 * 100.0).abs() < 1e-5 && (cal - 0.1002).abs() < 1e-4, "closed form {inl} {cal}");
+
+    // down 1 mV at 1.0 V: the worst INL point lies at the step, and every reading moves
+    let (figures, _) = mismatch_run("mismatch_step_down", &levels_at("1.0", "0", "-1m"));
+    let (inl, cal) = mismatch_closed_form(-1e-3, 1.0);
+    assert!((figures["inl_offset_pct"] - inl).abs() < 1e-6, "inl_offset_pct {} against {inl}", figures["inl_offset_pct"]);
+    assert!((figures["cal_offset_pct"] - cal).abs() < 1e-6, "cal_offset_pct {} against {cal}", figures["cal_offset_pct"]);
+}
+
+#[test]
+fn mismatch_sweep_that_stops_short_prints_nothing() {
+    let (figures, text) = mismatch_run("mismatch_short", "1m * ln(3.0 - v(inp))");
+    assert!(!figures.contains_key("inl_offset_pct") && !figures.contains_key("cal_offset_pct"), "{figures:?}");
+    assert!(text.contains("the sweep did not reach 3.1 V"));
+}
+
+/// An offset of 'low' under `at` volts and 'high' from there up.
+fn levels_at(at: &str, low: &str, high: &str) -> String {
+    format!("(v(inp) < {at} - 1e-9 ? {low} : {high})")
+}

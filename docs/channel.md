@@ -187,3 +187,30 @@ channel_idd took 22 s of CPU over its 18 runs (1.1 s to 1.4 s each), measured by
 ### Planted fault
 
 classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In `signoff run signoff/channel.toml --only faults -v` on 2026-12-23 it was caught by spec:supply_current/schematic, with 561.9 uA at ff_cold, 3.465 V and 37 of the 54 values over 400 uA, while the same row passed on the unpatched copy.
+
+## Mismatch
+
+With every reading taken against the static-drive reading, A1's offset and S1's injected charge drop out. What mismatch leaves is A2's offset, which steps where its input pairs hand over (second design review, case 1). benches/channel_mismatch.sp sweeps one follower from 0.2 V to 3.1 V in 50 mV steps, which contain the plan's 0.1 V steps and let each point start from its neighbour. signoff runs it over the 40 fixed-seed mismatch samples at tt. It prints two figures per sample:
+
+| Figure | What it is |
+|---|---|
+| inl_offset_pct | the offset's largest deviation from its own end-point line over 0.2 V to 3.1 V, in % of 2.9 V |
+| cal_offset_pct | the largest error that the offset adds to 998 fF or 1.103 pF calibrated on 0.5 pF, at channel_gain's held levels (0.5 V static, 0.5 V + Cx / Cf x 1 V stepped), at both settings |
+
+The deviation from the end-point line is linear in the points, so the INL with mismatch is at most the nominal INL plus inl_offset_pct. A calibrated error adds likewise to first order. Two goals of signoff/channel.toml hold those sums: inl_with_offset is the worst nominal INL over the nine corners plus the worst inl_offset_pct over the samples, held to 0.1 %, and calibrated_with_offset is the same for cx_recovery_calibrated, held to 0.5 %. Using the worst of each side over corners and samples makes both sums bounds, not estimates.
+
+From `signoff run signoff/channel.toml --only spec,goals -v` on 2026-12-23:
+
+| Figure | Worst | Where | Goal |
+|---|---|---|---|
+| inl_offset_pct | 0.0364 % | tt, sample 38 | |
+| cal_offset_pct | 0.118 % | tt, sample 38 | |
+| inl_with_offset | 0.0604 % | 0.0240 % + 0.0364 % | at most 0.1 %, met |
+| calibrated_with_offset | 0.175 % | 0.0569 % + 0.118 % | at most 0.5 %, met |
+
+Sample 38 is the one whose offset steps by 2.42 mV between 1.65 V and 3.1 V (offset_step in docs/opamp.md). The two rows are stretch rows of our own and gate nothing, and the goals carry the bars. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset steps by 2 mV at 2.0 V or by -1 mV at 1.0 V, and holds both figures to their closed forms within 1e-6 percentage points. A sweep that stops short of 3.1 V prints neither figure.
+
+One full channel_gain transient at one seed, compared with this method within 0.05 % of reading, is not built yet. It stays in the reason of the pending row channel:spec:cx_recovery_calibrated.
+
+
+channel_mismatch took 21 s of CPU over its 40 runs, measured by rerunning that run's decks with `/usr/bin/time`.

@@ -31,7 +31,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 |---|---|---|
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct holds the four-unit feedback to 0.106 % at tt (`signoff run signoff/channel.toml -v`, 2026-12-23) | built on the schematic |
-| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples and one channel transient at one seed | step 8 |
+| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0604 % and 0.175 %, 2026-12-23); the one-seed transient is not built |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd prints the current of each op-amp's ibias diode, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the probe names a device, so it moves to a labelled net when the channel is drawn |
 | R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
