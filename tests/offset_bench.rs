@@ -1,27 +1,17 @@
-//! The arithmetic of benches/opamp_offset.sp: its own control block around a
-//! behavioural follower whose offset is set at each level, so that the largest step is
-//! known and can be placed between any two of the three levels.
+//! The arithmetic of the follower benches (opamp_offset, opamp_psrr, channel_mismatch):
+//! each bench's own control block around a behavioural follower whose offset and supply
+//! coupling are set, so that every figure has a closed form.
 
 use std::collections::HashMap;
 use std::path::PathBuf;
 use std::process::Command;
 
-fn bench_control() -> String {
-    let bench = std::fs::read_to_string("benches/opamp_offset.sp").expect("benches/opamp_offset.sp");
-    let start = bench.find(".option").expect("the bench has an .option line before its control block");
-    bench[start..].to_string()
-}
-
-/// The follower's offset as an expression of its input.
-fn run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
-    let deck = format!(
-        "* offset bench with a behavioural follower\n\
-         vdd vdd 0 3.3\n\
-         vin inp 0 dc 1.65\n\
-         bamp out 0 v = v(inp) + {offset}\n\
-         {}",
-        bench_control()
-    );
+/// Runs a bench's own control block, from its .option line on, after `head` (the
+/// behavioural circuit), and returns what it printed by name and its whole output.
+fn run_bench(name: &str, bench: &str, head: &str) -> (HashMap<String, f64>, String) {
+    let text = std::fs::read_to_string(bench).unwrap_or_else(|_| panic!("{bench}"));
+    let start = text.find(".option").expect("the bench has an .option line before its control block");
+    let deck = format!("{head}{}", &text[start..]);
     let folder = PathBuf::from("target/test-runs").join(name);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
@@ -39,6 +29,14 @@ fn run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
         }
     }
     (figures, text)
+}
+
+/// The follower's offset as an expression of its input.
+fn run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
+    let head = format!(
+        "* offset bench with a behavioural follower\nvdd vdd 0 3.3\nvin inp 0 dc 1.65\nbamp out 0 v = v(inp) + {offset}\n"
+    );
+    run_bench(name, "benches/opamp_offset.sp", &head)
 }
 
 /// Offsets of 'low' under 1 V, 'middle' up to 2.5 V and 'high' above.
@@ -79,33 +77,10 @@ fn sweep_that_stops_short_prints_no_top_figures() {
 /// benches/opamp_psrr.sp around a behavioural follower that passes k of the supply's
 /// ac to its output and sits `offset` volts off its input.
 fn psrr_run(name: &str, k: f64, offset: f64) -> (HashMap<String, f64>, String) {
-    let bench = std::fs::read_to_string("benches/opamp_psrr.sp").expect("benches/opamp_psrr.sp");
-    let start = bench.find(".option").expect("the bench has an .option line before its control block");
-    let deck = format!(
-        "* psrr bench with a behavioural follower\n\
-         vdd vdd 0 dc 3.3 ac 1\n\
-         vin inp 0 dc 1.65 ac 0\n\
-         bamp out 0 v = v(inp) + {offset} + {k} * (v(vdd) - 3.3)\n\
-         {}",
-        &bench[start..]
+    let head = format!(
+        "* psrr bench with a behavioural follower\nvdd vdd 0 dc 3.3 ac 1\nvin inp 0 dc 1.65 ac 0\nbamp out 0 v = v(inp) + {offset} + {k} * (v(vdd) - 3.3)\n"
     );
-    let folder = PathBuf::from("target/test-runs").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    let mut figures = HashMap::new();
-    for line in text.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
-        if let Ok(value) = value.trim().parse::<f64>() {
-            figures.insert(name.trim().to_string(), value);
-        }
-    }
-    (figures, text)
+    run_bench(name, "benches/opamp_psrr.sp", &head)
 }
 
 #[test]
@@ -128,33 +103,10 @@ fn psrr_off_its_operating_point_is_not_measured() {
 
 /// benches/channel_mismatch.sp around the same behavioural follower.
 fn mismatch_run(name: &str, offset: &str) -> (HashMap<String, f64>, String) {
-    let bench = std::fs::read_to_string("benches/channel_mismatch.sp").expect("benches/channel_mismatch.sp");
-    let start = bench.find(".option").expect("the bench has an .option line before its control block");
-    let deck = format!(
-        "* mismatch bench with a behavioural follower\n\
-         vdd vdd 0 3.3\n\
-         vin inp 0 dc 1.65\n\
-         bamp out 0 v = v(inp) + {offset}\n\
-         {}",
-        &bench[start..]
+    let head = format!(
+        "* mismatch bench with a behavioural follower\nvdd vdd 0 3.3\nvin inp 0 dc 1.65\nbamp out 0 v = v(inp) + {offset}\n"
     );
-    let folder = PathBuf::from("target/test-runs").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    let mut figures = HashMap::new();
-    for line in text.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
-        if let Ok(value) = value.trim().parse::<f64>() {
-            figures.insert(name.trim().to_string(), value);
-        }
-    }
-    (figures, text)
+    run_bench(name, "benches/channel_mismatch.sp", &head)
 }
 
 /// The bench's two figures in closed form for an offset that steps by `step` volts at `at` volts.
