@@ -53,7 +53,7 @@ cx_recovery holds with 0.106 % at worst against its 1 % row. The unit itself is 
 | fs_hot | 0.0415 % | 0.0489 % | 0.4390 V | 0.5569 V |
 | fs_cold | 0.0061 % | 0.0073 % | 0.4535 V | 0.5436 V |
 
-cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0569 % and 0.0637 %, both at sf_hot. inn stays between 0.439 V and 0.558 V, well inside the 0.1 V from either rail that design review R4 asks, and our own rows cx_recovery_inn_min and cx_recovery_inn_max judge it at every corner. The CPU time of the bench, from the spec run of the 9 um unit on 2026-12-23 rerun from build/signoff/channel/spec/channel_gain with `/usr/bin/time` and the kit's .spiceinit, was 165.3 s over its nine decks, 15.9 s to 20.7 s a corner, against the plan's 1.5 CPU-min a corner after extraction. It was not remeasured with the 125 fF unit.
+cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0569 % and 0.0637 %, both at sf_hot. inn stays between 0.439 V and 0.558 V, well inside the 0.1 V from either rail that design review R4 asks, and our own rows cx_recovery_inn_min and cx_recovery_inn_max judge it at every corner. The CPU time of the bench, from the spec run of 2026-12-23 with the 125 fF unit rerun from build/signoff/channel/spec/channel_gain with `/usr/bin/time` and the kit's .spiceinit, was 157.8 s over its nine decks, 16.0 s to 19.6 s a corner, against the plan's 1.5 CPU-min a corner after extraction.
 
 ### Memory in the op-amps
 
@@ -149,7 +149,7 @@ The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setti
 
 With 100 ns drive edges INL still holds (0.0130 % at worst), but inn falls to -0.334 V and rises to 0.663 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
 
-channel_inl took 413 s of CPU over its nine corner runs (42 s to 52 s each) and 47 s for the fast case, measured with the 9 um unit by rerunning that run's decks with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
+channel_inl took 435 s of CPU over its nine corner runs (43 s to 58 s each) and 49 s for the fast case, measured with the 125 fF unit by rerunning the decks of the spec run of 2026-12-23 with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
 
 ## Supply-current bench
 
@@ -182,7 +182,7 @@ From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, on the sch
 
 The row is met everywhere, by 7.5 uA at its worst. The current rises at the top level, where both op-amps sit at 3.1 V. An operating point of the same deck at ff_cold, 3.465 V and 3.1 V, with each device's current printed, gave 40.7 uA in the reference and the channel's mirrors (iref, bpd, bp1, bp2) and 176 uA in each op-amp. In each op-amp the output PMOS carries 77.4 uA there against 34.4 uA at 0.2 V, because it has little voltage across it at the top (docs/opamp.md), and the mirror that returns the switched tail current (pcd, pxa, pxb) carries 28.6 uA that is zero at 0.2 V. These two account for the whole rise of 143 uA from 0.2 V to 3.1 V, and both op-amps carry it alike. The two bias currents are equal to four digits, because bp1 and bp2 share one gate and sit at the same drain voltage.
 
-channel_idd took 22 s of CPU over its 18 runs (1.1 s to 1.4 s each), measured by rerunning the run's decks with `/usr/bin/time`.
+channel_idd took 23 s of CPU over its 18 runs (1.1 s to 1.4 s each), measured by rerunning the decks of the spec run of 2026-12-23 with `/usr/bin/time`.
 
 ### Planted fault
 
@@ -210,7 +210,7 @@ From `signoff run signoff/channel.toml --only spec,goals -v` on 2026-12-23:
 
 Sample 38 is the one whose offset steps by 2.42 mV between 1.65 V and 3.1 V (offset_step in docs/opamp.md). The two rows are stretch rows of our own and gate nothing, and the goals carry the bars. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset steps by 2 mV at 2.0 V or by -1 mV at 1.0 V, and holds both figures to their closed forms within 1e-6 percentage points. A sweep that stops short of 3.1 V prints neither figure.
 
-One full channel_gain transient at one seed, compared with this method within 0.05 % of reading, is not built yet. It stays in the reason of the pending row channel:spec:cx_recovery_calibrated.
+tests/channel_seed.rs compares the method with one full channel transient with mismatch. It runs the gain bench's timing for 0.5 pF and 998 fF at the 0.5 pF setting (a static cycle, then the step), once on the nominal models and once on the kit's mismatch sections at seed 1, and reads both out and the hold node. The method takes the nominal readings and moves each by the follower's own offset at its two held levels (out minus the hold node in the mismatched run), which is what channel_mismatch assumes is all that mismatch leaves. The calibrated 998 fF must then agree with the mismatched channel's within 0.05 % of reading. In `cargo test --release --test channel_seed -- --nocapture` on 2026-12-23 the mismatched channel read 998.017 fF and the method 998.073 fF, 0.006 % apart (the nominal channel read 998.078 fF). At this seed A2's offset is -1.58 mV at both levels, so the readings barely move, and the test shows chiefly that A1's offset, S1's charge and the units' mismatch drop out of a calibrated reading. The four transients take 17 s of CPU. A missing, doubled or unreadable level fails the test.
 
 
 channel_mismatch took 21 s of CPU over its 40 runs, measured by rerunning that run's decks with `/usr/bin/time`.

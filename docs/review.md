@@ -31,17 +31,17 @@ This is our table of the faults found in the plan, with the test or run that cov
 |---|---|---|
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct holds the four-unit feedback to 0.106 % at tt (`signoff run signoff/channel.toml -v`, 2026-12-23) | built on the schematic |
-| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0604 % and 0.175 %, 2026-12-23); the one-seed transient is not built |
+| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0604 % and 0.175 %, 2026-12-23); tests/channel_seed.rs compares the method with one channel transient at seed 1 (0.006 % apart, against 0.05 %) |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd prints the current of each op-amp's ibias diode, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the probe names a device, so it moves to a labelled net when the channel is drawn |
 | R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
 
 ## Second review
 
-The three cases were read against the plan and the arithmetic of each was recomputed (`python3` on the case's own numbers). When they were read, no simulation could show them, because neither the op-amp nor the channel was built. Each holds for the plan, so its rule is written below and the case is kept in the reason of the pending row of the part it concerns, until the bench that covers it is built. The channel benches now carry the rules of cases 2 and 3 on the schematic, and the mismatch runs of cases 1 and 2 are still to be built.
+The three cases were read against the plan and the arithmetic of each was recomputed (`python3` on the case's own numbers). When they were read, no simulation could show them, because neither the op-amp nor the channel was built. Each holds for the plan, so its rule is written below and the case is kept in the reason of the pending row of the part it concerns, until the bench that covers it is built. The channel benches now carry the rules of cases 2 and 3 on the schematic, and channel_mismatch with its two goals covers the mismatch of cases 1 and 2 (docs/channel.md).
 
 | Case | What fails | Rule for the part | Pending row |
 |---|---|---|---|
-| 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl (the mismatch runs are not built; channel_inl holds the nominal INL to 0.024 % on the schematic) |
-| 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel_gain takes every reading against a static-drive cycle at the same setting, and tests/gain_bench.rs holds 2.5 mV in each op-amp to under 0.003 % calibrated (docs/channel.md); the mismatch runs remain open under channel:spec:cx_recovery_calibrated |
+| 1, INL judged without mismatch | A2's offset moves where its input pairs hand over. With -2 mV on the PMOS pair, +3 mV on the NMOS pair and the hand-over at 2.3 V, the end-point line stands at +1.62 mV at 2.3 V while the offset is still -2 mV. The deviation is 3.62 mV, 0.125 % of 2.9 V, against the 0.1 % limit, with every row met. | For each of the 40 mismatch samples, the follower's offset is swept from 0.2 V to 3.1 V in 0.1 V steps and added to the channel_inl points, and the result is held to 0.1 %. | channel:spec:inl (channel_inl holds the nominal INL to 0.024 % on the schematic, and the goal inl_with_offset adds the follower's offset over 40 samples: 0.0604 %) |
+| 2, calibration leaves both offsets in the reading | Reset stores no offset, so gout starts at VMID plus A1's offset and A2 adds its own. With +2.5 mV in each, FBSEL high and a -1 V step, the 0.5 pF reference reads 0.505 V and 1.103 pF reads 1.108 V. The calibrated result is 1.0970 pF, -0.54 % against the 0.5 % limit. | A reading is the held output minus the held output with the drive static, in the bench and in the datasheet. channel_gain also runs over mismatch samples against the same 0.5 %. | channel_gain takes every reading against a static-drive cycle at the same setting, and tests/gain_bench.rs holds 2.5 mV in each op-amp to under 0.003 % calibrated (docs/channel.md); the goal calibrated_with_offset adds the follower's offset over 40 samples (0.175 %), and tests/channel_seed.rs holds that method to a mismatched channel at seed 1 (channel:spec:cx_recovery_calibrated) |
 | 3, no limit on stray capacitance at inn | A noise gain of 4.7 at Cf = 0.45 pF means 1.665 pF at inn. 2 pF of pad and wire more raises A1's frozen noise from 250 uV to about 550 uV with a small S1, past 500 uV, and lowers the reset loop's pole, which costs phase margin. | The largest stray capacitance at inn is agreed with the instrument group and stated in the datasheet, and it is connected from inn to vss in the channel benches and in opamp_loop's charge-amplifier and reset loops. Until a figure is agreed, the benches carry the case's 2 pF. | built in opamp_loop's charge-amplifier loop (2 pF from inn to vss, 84 to 88 degrees) and in its reset loops (2 pF with Cx = 1.1 pF, 68.13 degrees or more); still open for the channel benches (channel:spec:output_noise*) and handover:datasheet |
