@@ -69,12 +69,12 @@ fn just_past_the_tolerance_fails() {
 #[test]
 fn missing_or_garbled_output_fails() {
     assert!((cunit::parse_capacitance("capacitance = 1.251224e-13\n", "case").unwrap() - 1.251224e-13).abs() < 1e-20);
-    assert!(cunit::parse_capacitance("", "case").unwrap_err().contains("0 capacitance lines"));
+    assert!(cunit::parse_capacitance("", "case").unwrap_err().contains("0 lines of capacitance"));
     let twice = "capacitance = 1.25e-13\ncapacitance = 1.25e-13\n";
-    assert!(cunit::parse_capacitance(twice, "case").unwrap_err().contains("2 capacitance lines"));
+    assert!(cunit::parse_capacitance(twice, "case").unwrap_err().contains("2 lines of capacitance"));
     assert!(cunit::parse_capacitance("capacitance = 1.25e-1x\n", "case").unwrap_err().contains("not a number"));
-    assert!(cunit::parse_capacitance("capacitance = nan\n", "case").unwrap_err().contains("no capacitance"));
-    assert!(cunit::parse_capacitance("capacitance = -1.25e-13\n", "case").unwrap_err().contains("no capacitance"));
+    assert!(cunit::parse_capacitance("capacitance = nan\n", "case").unwrap_err().contains("not a positive number"));
+    assert!(cunit::parse_capacitance("capacitance = -1.25e-13\n", "case").unwrap_err().contains("not a positive number"));
 
     // a deck that ngspice refuses gives no figure
     assert!(measure("cunit_garbled", Path::new("/nonexistent/nokit.spice")).is_err());

@@ -3,9 +3,9 @@
 //! readings have a closed form. A case just past each limit must print a figure just past
 //! it, and a transient that fails must leave its figures unprinted.
 
+mod common;
+
 use std::collections::HashMap;
-use std::path::PathBuf;
-use std::process::Command;
 
 const REFERENCE_PF: f64 = 0.5;
 const SENSORS_PF: [f64; 2] = [0.998, 1.103];
@@ -84,15 +84,7 @@ fn run(name: &str, model: &Model) -> Figures {
     let bench = std::fs::read_to_string("benches/channel_gain.sp").expect("benches/channel_gain.sp");
     let (_, body) = bench.split_once('\n').expect("the bench has a title line");
     let deck = format!("* gain bench around a behavioural channel\n.param vdd=3.3\n{}{body}", model.cell());
-    let folder = PathBuf::from("target/test-runs").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let text = common::ngspice_output(name, &deck);
     let mut figures = Figures::default();
     for line in text.lines() {
         let Some((name, value)) = line.split_once(" = ") else { continue };

@@ -3,10 +3,10 @@
 //! keeps the bench's control block as it is, so the bench's own arithmetic is
 //! what is tested.
 
+mod common;
+
 use std::collections::HashMap;
 use std::f64::consts::PI;
-use std::path::PathBuf;
-use std::process::Command;
 
 const A0: f64 = 1e4;
 const POLE1_HZ: f64 = 1e3;
@@ -88,15 +88,7 @@ fn hand_deck_with_shift(swapped: bool, gain: f64, control: &str, shift: f64) -> 
 /// Runs a deck in its own folder and returns the figures it printed, the last under each name
 /// and every value of pm_deg in order.
 fn run(name: &str, deck: &str) -> (HashMap<String, f64>, Vec<f64>) {
-    let folder = PathBuf::from("target/test-runs").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let text = common::ngspice_output(name, deck);
     let mut figures = HashMap::new();
     let mut margins = Vec::new();
     for line in text.lines() {

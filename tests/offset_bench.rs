@@ -2,9 +2,9 @@
 //! each bench's own control block around a behavioural follower whose offset and supply
 //! coupling are set, so that every figure has a closed form.
 
+mod common;
+
 use std::collections::HashMap;
-use std::path::PathBuf;
-use std::process::Command;
 
 /// Runs a bench's own control block, from its .option line on, after `head` (the
 /// behavioural circuit), and returns what it printed by name and its whole output.
@@ -12,15 +12,7 @@ fn run_bench(name: &str, bench: &str, head: &str) -> (HashMap<String, f64>, Stri
     let text = std::fs::read_to_string(bench).unwrap_or_else(|_| panic!("{bench}"));
     let start = text.find(".option").expect("the bench has an .option line before its control block");
     let deck = format!("{head}{}", &text[start..]);
-    let folder = PathBuf::from("target/test-runs").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()))
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let text = common::ngspice_output(name, &deck);
     let mut figures = HashMap::new();
     for line in text.lines() {
         let Some((name, value)) = line.split_once('=') else { continue };

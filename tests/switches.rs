@@ -115,11 +115,11 @@ fn no_number_is_no_match() {
 #[test]
 fn missing_or_garbled_output_fails() {
     assert!(switches::parse_resistance("r_ohm = 1.2e+05\n", "case").is_ok());
-    assert!(switches::parse_resistance("", "case").unwrap_err().contains("0 r_ohm lines"));
-    assert!(switches::parse_resistance("r_ohm = 1e5\nr_ohm = 2e5\n", "case").unwrap_err().contains("2 r_ohm lines"));
+    assert!(switches::parse_resistance("", "case").unwrap_err().contains("0 lines of r_ohm"));
+    assert!(switches::parse_resistance("r_ohm = 1e5\nr_ohm = 2e5\n", "case").unwrap_err().contains("2 lines of r_ohm"));
     assert!(switches::parse_resistance("r_ohm = fast\n", "case").unwrap_err().contains("not a number"));
-    assert!(switches::parse_resistance("r_ohm = nan\n", "case").unwrap_err().contains("no resistance"));
-    assert!(switches::parse_resistance("r_ohm = -3\n", "case").unwrap_err().contains("no resistance"));
+    assert!(switches::parse_resistance("r_ohm = nan\n", "case").unwrap_err().contains("not a positive number"));
+    assert!(switches::parse_resistance("r_ohm = -3\n", "case").unwrap_err().contains("not a positive number"));
 
     // a deck that ngspice refuses gives no figure
     let tt = corners(&["tt"]);

@@ -39,16 +39,5 @@ pub fn capacitance_deck(corner: &Corner, cell: &Path, name: &str) -> String {
 
 /// The one 'capacitance = value' line of a run's log, in F.
 pub fn parse_capacitance(text: &str, source: &str) -> Result<f64, String> {
-    let values: Vec<&str> = text
-        .lines()
-        .filter_map(|line| line.split_once('=').filter(|(key, _)| key.trim() == "capacitance").map(|(_, value)| value.trim()))
-        .collect();
-    let [value] = values.as_slice() else {
-        return Err(format!("{source}: {} capacitance lines, not one", values.len()));
-    };
-    let farads: f64 = value.parse().map_err(|_| format!("{source}: capacitance '{value}' is not a number"))?;
-    if !farads.is_finite() || farads <= 0.0 {
-        return Err(format!("{source}: capacitance {farads} is no capacitance"));
-    }
-    Ok(farads)
+    super::positive_figure(text, "capacitance", source)
 }

@@ -381,6 +381,23 @@ impl Sizes {
     }
 }
 
+/// The one 'name = value' line of a run's output, as a positive number. A missing or
+/// doubled line, an unreadable value or one that is not positive and finite is an error.
+pub fn positive_figure(text: &str, name: &str, source: &str) -> Result<f64, String> {
+    let values: Vec<&str> = text
+        .lines()
+        .filter_map(|line| line.split_once('=').filter(|(key, _)| key.trim() == name).map(|(_, value)| value.trim()))
+        .collect();
+    let [value] = values.as_slice() else {
+        return Err(format!("{source}: {} lines of {name}, not one", values.len()));
+    };
+    let number: f64 = value.parse().map_err(|_| format!("{source}: {name} '{value}' is not a number"))?;
+    if !number.is_finite() || number <= 0.0 {
+        return Err(format!("{source}: {name} {number} is not a positive number"));
+    }
+    Ok(number)
+}
+
 /// A prediction against its simulation: both positive and finite, and neither more
 /// than `factor` times the other.
 pub fn within_factor(predicted: f64, simulated: f64, factor: f64) -> Result<(), String> {

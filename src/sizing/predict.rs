@@ -503,20 +503,7 @@ pub fn deck(condition: &Condition, opamp: &Path) -> String {
 /// The simulated figures from the deck's figures.txt and spectrum.txt. A missing, doubled
 /// or unreadable figure, or a spectrum without the white point or the corner, is an error.
 pub fn parse(figures: &str, spectrum: &str, source: &str) -> Result<Prediction, String> {
-    let figure = |name: &str| -> Result<f64, String> {
-        let values: Vec<&str> = figures
-            .lines()
-            .filter_map(|line| line.split_once('=').filter(|(key, _)| key.trim() == name).map(|(_, value)| value.trim()))
-            .collect();
-        let [value] = values.as_slice() else {
-            return Err(format!("{source}: {} lines of {name}, not one", values.len()));
-        };
-        let number: f64 = value.parse().map_err(|_| format!("{source}: {name} '{value}' is not a number"))?;
-        if !number.is_finite() || number <= 0.0 {
-            return Err(format!("{source}: {name} {number} is not a positive number"));
-        }
-        Ok(number)
-    };
+    let figure = |name: &str| super::positive_figure(figures, name, source);
     let (white_v, flicker_corner_hz) = white_and_corner(spectrum, source)?;
     Ok(Prediction {
         gain: figure("gain_vv")?,

@@ -433,16 +433,5 @@ pub fn resistance_deck(corner: &Corner, cell: &Path, name: &str, level: f64, vdd
 
 /// The one 'r_ohm = value' line of a run's log.
 pub fn parse_resistance(text: &str, source: &str) -> Result<f64, String> {
-    let values: Vec<&str> = text
-        .lines()
-        .filter_map(|line| line.split_once('=').filter(|(key, _)| key.trim() == "r_ohm").map(|(_, value)| value.trim()))
-        .collect();
-    let [value] = values.as_slice() else {
-        return Err(format!("{source}: {} r_ohm lines, not one", values.len()));
-    };
-    let ohms: f64 = value.parse().map_err(|_| format!("{source}: r_ohm '{value}' is not a number"))?;
-    if !ohms.is_finite() || ohms <= 0.0 {
-        return Err(format!("{source}: r_ohm {ohms} is no resistance"));
-    }
-    Ok(ohms)
+    super::positive_figure(text, "r_ohm", source)
 }
