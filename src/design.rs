@@ -10,7 +10,6 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::pdk;
-use crate::sizing::Sizes;
 
 #[derive(Debug)]
 pub struct DesignError(pub String);
@@ -82,14 +81,14 @@ pub struct Design {
     pub tgate: Option<Tgate>,
     /// The unit's capacitance at the typical corner, in F, that `leasizer size` sizes it for.
     pub cunit_capacitance: f64,
-    /// The unit as drawn, taken from the sizes by `with_sizes`.
+    /// The unit as drawn, set by `with_unit`.
     pub cunit: Option<Cunit>,
 }
 
 impl Design {
-    /// The design with its unit at the side that the sizes hold.
-    pub fn with_sizes(self, sizes: &Sizes) -> Design {
-        Design { cunit: Some(Cunit { width: sizes.cunit_side, length: sizes.cunit_side }), ..self }
+    /// The design with its unit drawn as given.
+    pub fn with_unit(self, unit: Cunit) -> Design {
+        Design { cunit: Some(unit), ..self }
     }
 }
 

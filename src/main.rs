@@ -171,7 +171,7 @@ fn run(arguments: Arguments) -> Result<(), String> {
             let design_path = design.clone();
             let design = design::load(&design).map_err(|error| error.to_string())?;
             let sizes = sizing::Sizes::read(&sizes)?;
-            let design = design.with_sizes(&sizes);
+            let design = design.with_unit(sizes.cunit());
             create(&out)?;
             let mut circuits = netlist::cells(&design);
             circuits.extend(netlist::switches(&sizes));
@@ -195,7 +195,7 @@ fn run(arguments: Arguments) -> Result<(), String> {
         Command::Tile { design, sizes, out } => {
             let design = design::load(&design).map_err(|error| error.to_string())?;
             let sizes = sizing::Sizes::read(&sizes)?;
-            let design = design.with_sizes(&sizes);
+            let design = design.with_unit(sizes.cunit());
             create(&out)?;
             for circuit in netlist::cells(&design).into_iter().chain(netlist::switches(&sizes)) {
                 let path = out.join(format!("{}.gds", circuit.name));
@@ -253,7 +253,7 @@ fn run(arguments: Arguments) -> Result<(), String> {
         Command::Check { design, sizes, gds } => {
             let design = design::load(&design).map_err(|error| error.to_string())?;
             let sizes = sizing::Sizes::read(&sizes)?;
-            let design = design.with_sizes(&sizes);
+            let design = design.with_unit(sizes.cunit());
             let mut findings = Vec::new();
             for circuit in netlist::cells(&design).into_iter().chain(netlist::switches(&sizes)) {
                 let found = check::cell(&circuit, &gds);

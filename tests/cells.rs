@@ -8,7 +8,7 @@ use leasizer::{design, netlist, pdk, sizing};
 
 fn default_cells() -> Vec<(netlist::Circuit, Cell)> {
     let sizes = sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
-    let design = design::load(Path::new("design/channel.toml")).unwrap().with_sizes(&sizes);
+    let design = design::load(Path::new("design/channel.toml")).unwrap().with_unit(sizes.cunit());
     netlist::cells(&design)
         .into_iter()
         .chain(netlist::switches(&sizes))

@@ -53,7 +53,7 @@ fn reads_the_default_design() {
 
     // the unit is drawn at the side in the sizes, 9.08 um for 125 fF
     let sizes = leasizer::sizing::Sizes::read(Path::new("design/sizes.toml")).unwrap();
-    let unit = design.with_sizes(&sizes).cunit.unwrap();
+    let unit = design.with_unit(sizes.cunit()).cunit.unwrap();
     assert_eq!((unit.width, unit.length), (9080, 9080));
 }
 

@@ -136,7 +136,7 @@ pub fn switches(sizes: &Sizes) -> Vec<Circuit> {
 
 /// One MIM unit, top plate first.
 pub fn cunit(design: &Design) -> Circuit {
-    let unit = design.cunit.as_ref().expect("the design has no unit until Design::with_sizes");
+    let unit = design.cunit.as_ref().expect("the design has no unit until Design::with_unit");
     Circuit {
         name: "cunit".into(),
         ports: terminals(&["top", "bottom"]),

@@ -16,6 +16,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::design::Cunit;
 use crate::gmid::{Bias, Table};
 use crate::pdk;
 
@@ -214,6 +215,11 @@ fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
 }
 
 impl Sizes {
+    /// The square unit capacitor as drawn.
+    pub fn cunit(&self) -> Cunit {
+        Cunit { width: self.cunit_side, length: self.cunit_side }
+    }
+
     /// The sizes file, opening with its generator line.
     pub fn write(&self, generator: &str) -> String {
         let mut text = format!(
@@ -334,7 +340,7 @@ impl Sizes {
         let file: File = toml::from_str(text).map_err(|error| format!("sizes {source} are not valid: {error}"))?;
         let nm = |value: f64| (value * 1000.0).round() as i32;
         let cunit_side = nm(file.cunit.side_um);
-        crate::design::Cunit::new(cunit_side, cunit_side).map_err(|error| format!("sizes {source}: {error}"))?;
+        Cunit::new(cunit_side, cunit_side).map_err(|error| format!("sizes {source}: {error}"))?;
         let mut devices = BTreeMap::new();
         for (name, device) in file.opamp.devices {
             if device.ng == 0 || device.w_um <= 0.0 || device.l_um <= 0.0 {
