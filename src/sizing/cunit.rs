@@ -3,7 +3,7 @@
 
 use std::path::Path;
 
-use super::mim_side;
+use super::{mim_capacitance, mim_side};
 use crate::design::Cunit;
 use crate::spec::Corner;
 
@@ -19,6 +19,16 @@ pub fn side(farads: f64) -> Result<i32, String> {
     let side = mim_side(farads);
     Cunit::new(side, side).map_err(|error| format!("a unit of {:.2} fF: {error}", farads * 1e15))?;
     Ok(side)
+}
+
+/// The line that `leasizer size` prints for the unit: its side, its capacitance and its target.
+pub fn summary(side: i32, target: f64) -> String {
+    format!(
+        "cunit: side {} um, {:.3} fF for the target of {:.3} fF",
+        side as f64 / 1000.0,
+        mim_capacitance(side) * 1e15,
+        target * 1e15
+    )
 }
 
 /// A deck that drives the top plate of the unit `name` in `cell` with 1 V at FREQUENCY_HZ,
