@@ -196,6 +196,39 @@ fn unstored_vds_or_vsb_fails() {
 }
 
 #[test]
+fn vsb_past_the_sweep_names_each_stored_vsb_once() {
+    // the reduced table stores VSB = 1 V at both VDS
+    let table = table(NMOS);
+    fails(table.operating(1.0, 0.8, 1.5, Bias::Vgs(1.0)), "VSB 1.5 V is outside the swept [0.0, 1.0] V");
+}
+
+#[test]
+fn triode_curve_stored_twice_is_listed_once() {
+    // no table file can hold it twice, but a table built in code can
+    let mut table = table(NMOS);
+    let repeated = table.curve(1.0, 0.1, 1.0).unwrap().clone();
+    table.curves.push(repeated);
+    table.sort();
+    let error = table.triode_at_vsb(1.0, 1.5).unwrap_err();
+    assert!(error.contains("outside the swept [0.0, 1.0] V of the triode curves"), "{error}");
+}
+
+#[test]
+fn current_at_the_first_swept_vgs_is_the_stored_current() {
+    let table = table(NMOS);
+    let first = |vds: f64| table.curve(1.0, vds, 0.0).unwrap().rows[0].clone();
+    let (saturated, triode) = (first(0.8), first(0.1));
+    let current = table.current(table.width_um, 1.0, 0.8, 0.0, saturated.vgs).unwrap();
+    assert!((current / saturated.id - 1.0).abs() < 1e-9, "{current:e} A, stored {:e} A", saturated.id);
+    let current = table.triode_current(1.0, 0.0, triode.vgs).unwrap();
+    assert!((current / triode.id - 1.0).abs() < 1e-9, "{current:e} A, stored {:e} A", triode.id);
+
+    // just below it, none
+    assert_eq!(table.current(table.width_um, 1.0, 0.8, 0.0, saturated.vgs - 0.001).unwrap(), 0.0);
+    assert_eq!(table.triode_current(1.0, 0.0, triode.vgs - 0.001).unwrap(), 0.0);
+}
+
+#[test]
 fn gm_id_inside_one_length_but_past_the_other_fails() {
     let table = table(NMOS);
     let peak = |length: f64| {
