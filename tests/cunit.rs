@@ -46,6 +46,13 @@ fn committed_unit_matches_the_closed_form() {
     within_factor(simulated, expected, TOLERANCE).unwrap();
 }
 
+#[test]
+fn summary_prints_the_side_its_capacitance_and_the_target() {
+    // 9.08 um: 1.5 fF/um2 x 82.4464 um2 + 4 x 40 aF/um x 9.08 um = 125.1224 fF
+    assert_eq!(cunit::summary(9080, 125e-15), "cunit: side 9.08 um, 125.122 fF for the target of 125.000 fF");
+    assert_eq!(cunit::summary(9080, 130e-15), "cunit: side 9.08 um, 125.122 fF for the target of 130.000 fF");
+}
+
 /// A unit of twice the area, with its length doubled, is told apart.
 #[test]
 fn doubled_unit_fails() {

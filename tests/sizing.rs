@@ -23,6 +23,18 @@ fn unit_capacitor_side_matches_the_hand_figure() {
 }
 
 #[test]
+fn unit_side_rounds_the_exact_root_on_either_side_of_a_half_step() {
+    // C = a s^2 + 4 p s with 1.5 fF/um2 and 40 aF/um, at sides 0.01 nm either side of
+    // a half step, from 51 fF (5.78 um) to 2 pF (36.46 um)
+    let capacitance = |side_um: f64| 1.5e-15 * side_um * side_um + 4.0 * 40e-18 * side_um;
+    for step in [5780, 9080, 12_340, 20_000, 28_710, 36_460] {
+        let half = (step + 5) as f64 / 1000.0;
+        assert_eq!(sizing::mim_side(capacitance(half - 1e-5)), step, "just under {half} um");
+        assert_eq!(sizing::mim_side(capacitance(half + 1e-5)), step + 10, "just over {half} um");
+    }
+}
+
+#[test]
 fn committed_sizes_keep_every_mirror_ratio() {
     let (targets, sizes) = (targets(), sized());
     for (name, target) in &targets.devices {
