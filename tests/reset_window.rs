@@ -47,6 +47,18 @@ fn frozen_gain_of_each_setting() {
 }
 
 #[test]
+fn report_names_each_setting_by_its_feedback_capacitance() {
+    // four 125 fF units across S1 (C1), then eight (C1 and C2), in pF
+    let jobs = reset::jobs(&[tt()]);
+    let figures = vec![Figures { pm_deg: 60.0, frozen_v: 2e-4, s1_v: 1e-4 }; jobs.len()];
+    let text = reset::report(&jobs, &figures).unwrap();
+    let column: Vec<&str> =
+        text.lines().filter(|line| !line.starts_with('#')).map(|line| line.split_whitespace().next().unwrap()).collect();
+    let rows = reset::RESISTANCES.len();
+    assert_eq!(column, [vec!["0.5"; rows], vec!["1"; rows]].concat());
+}
+
+#[test]
 fn garbled_or_missing_figures_fail() {
     let good = "pm_deg = 6.5e+01\nfrozen_v = 2.0e-04\ns1_v = 9.0e-05\n";
     assert!(reset::parse(good, "case").is_ok());
