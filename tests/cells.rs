@@ -82,6 +82,28 @@ fn gds_round_trip_keeps_every_shape() {
     }
 }
 
+/// A line per cell and per drawn layer: name, layer (all for the cell) and the width and height of its bounding box.
+fn extents(name: &str, cell: &Cell) -> Vec<String> {
+    let mut layers: Vec<pdk::Layer> = cell.shapes.iter().map(|shape| shape.layer).collect();
+    layers.sort();
+    layers.dedup();
+    let mut lines = vec![format!("{name} all {} {}", cell.bbox().width(), cell.bbox().height())];
+    for layer in layers {
+        let bbox = cell.bbox_of(&[layer]).unwrap();
+        lines.push(format!("{name} {}/{} {} {}", layer.number, layer.datatype, bbox.width(), bbox.height()));
+    }
+    lines
+}
+
+#[test]
+fn drawn_extents_match_the_committed_ones() {
+    let drawn: Vec<String> = default_cells().iter().flat_map(|(circuit, cell)| extents(&circuit.name, cell)).collect();
+    let text = std::fs::read_to_string("tests/cases/cell_extents.txt").expect("tests/cases/cell_extents.txt");
+    let committed: Vec<&str> = text.lines().filter(|line| !line.starts_with('#') && !line.trim().is_empty()).collect();
+    assert!(!committed.is_empty(), "tests/cases/cell_extents.txt holds no extents");
+    assert!(committed == drawn, "drawn extents differ from the committed ones; drawn:\n{}", drawn.join("\n"));
+}
+
 #[test]
 fn gds_is_the_same_on_every_write() {
     let (circuit, cell) = default_cells().remove(0);
