@@ -16,6 +16,19 @@ ereset reset 0 vdd 0 1
 esample sample 0 vdd 0 1
 efbsel fbsel 0 vdd 0 0
 
+* Each op-amp's bias current is read from a source, because an extracted netlist renumbers
+* the devices. A replica op-amp, unpowered and with every other pin on vss, has its ibias
+* pin held at the level of A1's (A2's) bias net. Only its bias diode conducts there, so the
+* current into that pin is the current of the same diode at the same voltage. A powered
+* replica would be a follower of its own, which at ff_cold made every point of the sweep
+* need ngspice's transient fallback.
+ea1 a1_level 0 xdut.ib1 0 1
+vbias_a1 a1_level a1_pin 0
+xreplica_a1 vss vss vss a1_pin vss vss opamp
+ea2 a2_level 0 xdut.ib2 0 1
+vbias_a2 a2_level a2_pin 0
+xreplica_a2 vss vss vss a2_pin vss vss opamp
+
 * 1 TOhm from every node to ground: without it, points of the sweep at ss_cold and fs_cold
 * converged only by the transient fallback. At tt it moves idd by at most 5 nA.
 .option reltol=1e-4 rshunt=1e12
@@ -23,16 +36,12 @@ efbsel fbsel 0 vdd 0 0
 .control
 set num_threads=1
 
-* Each op-amp's bias is the current of the NMOS diode at its ibias pin. The schematic
-* keeps the device names, which an extracted netlist renumbers.
-save all @n.xdut.xa1.xbn.nsg13_hv_nmos[ids] @n.xdut.xa2.xbn.nsg13_hv_nmos[ids]
-
 * The sweep runs in 50 mV steps so that every point starts from its neighbour. A failed
 * point ends the sweep, so nothing is printed unless all 59 points were solved.
 dc vmid 0.2 3.1 0.05
 let supply = -i(vdd)
-let bias_first = @n.xdut.xa1.xbn.nsg13_hv_nmos[ids]
-let bias_second = @n.xdut.xa2.xbn.nsg13_hv_nmos[ids]
+let bias_first = i(vbias_a1)
+let bias_second = i(vbias_a2)
 if length(supply) = 59
 
 * points 0, 29 and 58 are 0.2 V, 1.65 V and 3.1 V

@@ -263,21 +263,22 @@ fn missing_reading_prints_no_worst_case() {
 // supply-current bench
 
 /// A behavioural channel that draws `base` plus `slope` per volt of VMID from vdd, sinks the
-/// reference in 100 kOhm, and feeds `first` and `second` amperes into kit NMOS diodes that stand
-/// for the op-amps' bias inputs. `extra` is added to the drawn current.
+/// reference in 100 kOhm, and feeds `first` and `second` amperes into the bias inputs of two
+/// op-amps that are only a kit NMOS diode at ibias. The bench's replicas are the same
+/// op-amp. `extra` is added to the drawn current.
 fn supply_model(base: f64, slope: f64, first: f64, second: f64, extra: &str) -> String {
     format!(
         ".lib cornerMOShv.lib mos_tt\n\
-         .subckt bias_input ibias vss\n\
+         .subckt opamp inp inn out ibias vdd vss\n\
          xbn ibias ibias vss vss sg13_hv_nmos w=9.98u l=5u ng=1 m=1\n\
-         .ends bias_input\n\
+         .ends opamp\n\
          .subckt channel vdd vss ibias vmid vpark inn gout out reset sample fbsel\n\
          rreference ibias vss 100k\n\
          bload vdd vss i = {base} + {slope} * v(vmid, vss) + {extra}\n\
          ifirst vdd ib1 {first}\n\
          isecond vdd ib2 {second}\n\
-         xa1 ib1 vss bias_input\n\
-         xa2 ib2 vss bias_input\n\
+         xa1 vss a1_inn a1_out ib1 vdd vss opamp\n\
+         xa2 vss a2_inn a2_out ib2 vdd vss opamp\n\
          einn inn vss vmid vss 1\n\
          egout gout vss vmid vss 1\n\
          eout out vss vmid vss 1\n\

@@ -1,4 +1,4 @@
-//! The arithmetic of the follower benches (opamp_offset, opamp_psrr, channel_mismatch):
+//! The arithmetic of the follower benches (opamp_offset, opamp_psrr, opamp_idd, channel_mismatch):
 //! each bench's own control block around a behavioural follower whose offset and supply
 //! coupling are set, so that every figure has a closed form.
 
@@ -152,4 +152,45 @@ fn mismatch_sweep_that_stops_short_prints_nothing() {
 /// An offset of 'low' under `at` volts and 'high' from there up.
 fn levels_at(at: &str, low: &str, high: &str) -> String {
     format!("(v(inp) < {at} - 1e-9 ? {low} : {high})")
+}
+
+/// benches/opamp_idd.sp around a behavioural follower whose supply draws `current` amperes,
+/// an expression of the input level.
+fn supply_run(name: &str, current: &str) -> (HashMap<String, f64>, String) {
+    let head = format!(
+        "* supply bench with a behavioural follower\nvdd vdd 0 3.3\nvin inp 0 dc 1.65\nbamp out 0 v = v(inp)\nbsupply vdd 0 i = {current}\n"
+    );
+    run_bench(name, "benches/opamp_idd.sp", &head)
+}
+
+#[test]
+fn supply_spread_just_past_its_limit_at_either_end() {
+    // 100 uA, and 15.2 % more from 3.0 V up: just past 15 %
+    let (figures, text) = supply_run("idd_high_past", &levels_at("3.0", "100u", "115.2u"));
+    assert!((figures["idd_spread_pct"] - 15.2).abs() < 1e-6, "{text}");
+    assert!((figures["idd_mid"] - 100e-6).abs() < 1e-12 && (figures["idd_high"] - 115.2e-6).abs() < 1e-12);
+
+    // 14.8 % less under 0.5 V: just inside
+    let (figures, text) = supply_run("idd_low_inside", &levels_at("0.5", "85.2u", "100u"));
+    assert!((figures["idd_spread_pct"] - 14.8).abs() < 1e-6, "{text}");
+    assert!((figures["idd_least"] - 85.2e-6).abs() < 1e-12 && (figures["idd_low"] - 85.2e-6).abs() < 1e-12);
+}
+
+#[test]
+fn supply_spread_takes_the_larger_end_in_both_orders() {
+    // 16 % under at the low end and 10 % over at the high end, then the other way round
+    let low_larger = "(v(inp) < 0.5 ? 84u : (v(inp) > 3.0 ? 110u : 100u))";
+    let (figures, text) = supply_run("idd_low_larger", low_larger);
+    assert!((figures["idd_spread_pct"] - 16.0).abs() < 1e-6, "{text}");
+    let high_larger = "(v(inp) < 0.5 ? 90u : (v(inp) > 3.0 ? 116u : 100u))";
+    let (figures, text) = supply_run("idd_high_larger", high_larger);
+    assert!((figures["idd_spread_pct"] - 16.0).abs() < 1e-6, "{text}");
+    assert!((figures["idd_most"] - 116e-6).abs() < 1e-12 && (figures["idd_least"] - 90e-6).abs() < 1e-12);
+}
+
+#[test]
+fn supply_sweep_that_stops_short_prints_nothing() {
+    let (figures, text) = supply_run("idd_short", "100u + 1u * ln(3.0 - v(inp))");
+    assert!(!figures.contains_key("idd_spread_pct") && !figures.contains_key("idd_mid"), "{figures:?}");
+    assert!(text.contains("the sweep did not reach 3.1 V"));
 }

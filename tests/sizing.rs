@@ -161,7 +161,7 @@ fn table_gm(targets: &sizing::Targets, name: &str) -> f64 {
 fn opamp_netlist_has_its_ports_and_kit_devices_only() {
     let circuit = netlist::opamp(&sized()).unwrap();
     assert_eq!(circuit.ports, ["inp", "inn", "out", "ibias", "vdd", "vss"]);
-    assert_eq!(circuit.devices.len(), 44);
+    assert_eq!(circuit.devices.len(), 46);
     let text = netlist::spice::write(&circuit, "case");
     for line in text.lines().filter(|line| line.starts_with('X')) {
         let model = line.split_whitespace().find(|field| field.starts_with("sg13_hv_") || *field == "cap_cmim");

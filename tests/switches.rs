@@ -169,3 +169,59 @@ fn worst_and_least_are_the_extremes() {
     assert_eq!(levels.len(), 4);
     assert!((levels[3] - 0.35).abs() < 1e-9);
 }
+
+/// The hold's memory bounds S4: 10 us / (ln(2.45 V / 30 uV) x 2.2 pF) is 401.9 kOhm by hand.
+#[test]
+fn hold_memory_bounds_the_sample_switch() {
+    let head = "[switches.sample]\nscale = 'window'\ncapacitor_pf = 2.0\ntime_us = 10\n";
+    let memory = "hold_step_v = 2.45\nhold_memory_v = 30e-6\n";
+    let targets = switches::parse_targets(&format!("{head}{memory}"), "case").unwrap();
+    let bound = targets["sample"].memory_bound().unwrap();
+    assert!((bound / 401.9e3 - 1.0).abs() < 1e-3, "{bound}");
+    assert_eq!(targets["sample"].max_on_resistance(), Some(bound));
+
+    // the least of the bounds, whichever comes first: settling to 0.01 % allows 362 kOhm
+    let settling = format!("{head}accuracy = 1e-4\n{memory}");
+    let targets = switches::parse_targets(&settling, "case").unwrap();
+    assert!((targets["sample"].max_on_resistance().unwrap() / 361.9e3 - 1.0).abs() < 1e-3);
+    let loose = format!("{head}accuracy = 1e-3\n{memory}");
+    let targets = switches::parse_targets(&loose, "case").unwrap();
+    assert_eq!(targets["sample"].max_on_resistance(), Some(bound));
+    let own = format!("{head}{memory}max_on_ohm = 402e3\n");
+    let targets = switches::parse_targets(&own, "case").unwrap();
+    assert_eq!(targets["sample"].max_on_resistance(), Some(bound));
+    let own = format!("{head}{memory}max_on_ohm = 401e3\n");
+    let targets = switches::parse_targets(&own, "case").unwrap();
+    assert_eq!(targets["sample"].max_on_resistance(), Some(401e3));
+
+    // half a memory, a garbled memory, no capacitor
+    let error = switches::parse_targets(&format!("{head}hold_step_v = 2.45\n"), "case").unwrap_err();
+    assert!(error.contains("needs both"), "{error}");
+    let error = switches::parse_targets(&format!("{head}hold_step_v = 30e-6\nhold_memory_v = 2.45\n"), "case").unwrap_err();
+    assert!(error.contains("under its step"), "{error}");
+    let error = switches::parse_targets(&format!("{head}hold_step_v = 2.45\nhold_memory_v = -30e-6\n"), "case").unwrap_err();
+    assert!(error.contains("positive"), "{error}");
+    let error = switches::parse_targets("[switches.sample]\nscale = 'window'\ntime_us = 10\nhold_step_v = 2.45\nhold_memory_v = 30e-6\n", "case").unwrap_err();
+    assert!(error.contains("needs capacitor_pf"), "{error}");
+}
+
+/// The sample switch as sized (13 segments, worst 346 kOhm over the nine corners) against a
+/// memory bound just under and just over it, set through the capacitor: 2.364 pF gives
+/// 340 kOhm and 2.296 pF gives 350 kOhm.
+#[test]
+fn sample_switch_past_the_memory_bound_is_refused() {
+    let all = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf_hot", "sf_cold", "fs_hot", "fs_cold"];
+    let every = corners(&all);
+    let target = |capacitor: f64| {
+        let text = format!("[switches.sample]\nscale = 'window'\nnmos_width_um = 0.3\nnmos_length_um = 0.45\npmos_width_um = 0.3\npmos_length_um = 0.4\nwindow_low_ohm = 0.14e6\ncapacitor_pf = {capacitor}\ntime_us = 10\nhold_step_v = 2.45\nhold_memory_v = 30e-6\nresistor_width_um = 0.5\nsegment_um = 5\n");
+        switches::parse_targets(&text, "case").unwrap().remove("sample").unwrap()
+    };
+    let under = target(2.364);
+    assert!((under.memory_bound().unwrap() / 340e3 - 1.0).abs() < 1e-3);
+    let error = switches::size("sample", &under, &every).unwrap_err();
+    assert!(error.contains("outside the window"), "{error}");
+    let over = target(2.296);
+    assert!((over.memory_bound().unwrap() / 350e3 - 1.0).abs() < 1e-3);
+    let switch = switches::size("sample", &over, &every).unwrap();
+    assert_eq!(switch.resistor.unwrap().segments, 13);
+}

@@ -191,11 +191,14 @@ const OPAMP_MOS: &[(&str, [&str; 4])] = &[
     ("psw", ["sw", "vref", "ps", "vdd"]),
     ("nsd", ["sw", "sw", "vss", "vss"]),
     ("nst", ["ns", "sw", "vss", "vss"]),
-    // switch current back into the top folding nodes
-    ("nsx", ["cp", "sw", "vss", "vss"]),
-    ("pcd", ["cp", "cp", "vdd", "vdd"]),
-    ("pxa", ["p1a", "cp", "vdd", "vdd"]),
-    ("pxb", ["p1b", "cp", "vdd", "vdd"]),
+    // idle current of the switch mirror
+    ("pidle", ["sw", "bp", "vdd", "vdd"]),
+    // complement sinks: with the NMOS pair they draw the whole NMOS tail from the top nodes
+    ("pcm", ["cm", "bp", "vdd", "vdd"]),
+    ("ncm", ["cm", "sw", "vss", "vss"]),
+    ("ncd", ["cm", "cm", "vss", "vss"]),
+    ("nda", ["p1a", "cm", "vss", "vss"]),
+    ("ndb", ["p1b", "cm", "vss", "vss"]),
     // NMOS input pair
     ("n1", ["p1b", "inp", "ns", "vss"]),
     ("n2", ["p1a", "inn", "ns", "vss"]),

@@ -112,6 +112,10 @@ pub const FINGER_MAX_NM: i32 = 10_000;
 pub const MIM_AREA_F_PER_UM2: f64 = 1.5e-15;
 pub const MIM_EDGE_F_PER_UM: f64 = 40e-18;
 
+/// MIM capacitance of the kit's fast (cap_bcs) and slow (cap_wcs) sections against typ.
+pub const MIM_FAST: f64 = 0.9;
+pub const MIM_SLOW: f64 = 1.1;
+
 /// Fingers and total width, in nm on the manufacturing grid, for a total width in um.
 fn fingered(width_um: f64) -> (i32, u32) {
     let width = width_um * 1000.0;

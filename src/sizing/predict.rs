@@ -36,8 +36,8 @@ const STEPS: usize = 60;
 pub fn mim_scale(section: &str) -> Result<f64, String> {
     match section {
         "typ" => Ok(1.0),
-        "bcs" => Ok(0.9),
-        "wcs" => Ok(1.1),
+        "bcs" => Ok(super::MIM_FAST),
+        "wcs" => Ok(super::MIM_SLOW),
         other => Err(format!("cap section '{other}' is not typ, bcs or wcs")),
     }
 }
@@ -195,7 +195,11 @@ struct OperatingPoint {
     switched: f64,
     each_p: f64,
     each_n: f64,
-    returned: f64,
+    /// the switch mirror's idle current, the complement node's source and the current of
+    /// each complement sink
+    idle: f64,
+    complement_source: f64,
+    complement: f64,
     branch: f64,
     bottom: f64,
     floating_p: f64,
@@ -234,6 +238,8 @@ fn operating_point(model: &Model, condition: &Condition) -> Result<OperatingPoin
     bias.vref_branch = bias.bias_p * ratio("bm6", "bpd")?;
     bias.tail = bias.bias_p * ratio("pt", "bpd")?;
     bias.top = bias.bias_p * ratio("pb", "bpd")?;
+    bias.idle = bias.bias_p * ratio("pidle", "bpd")?;
+    bias.complement_source = bias.bias_p * ratio("pcm", "bpd")?;
 
     // fixed voltages
     let bias_gate = model.diode("bpd", bias.bias_p, 0.0)?;
@@ -264,21 +270,21 @@ fn operating_point(model: &Model, condition: &Condition) -> Result<OperatingPoin
         bias.tail = model.current("pt", bias_gate, vdd - bias.ps, 0.0)?;
         bias.switched = model.current("psw", bias.ps - vref, bias.ps - switch_node, vdd - bias.ps)?;
         bias.each_p = 0.5 * (bias.tail - bias.switched);
-        if bias.switched > OFF {
-            switch_node = model.diode("nsd", bias.switched, 0.0)?;
-        }
+        let mirror = bias.switched + bias.idle;
+        switch_node = model.diode("nsd", mirror, 0.0)?;
         bias.switch_node = switch_node;
-        bias.each_n = 0.5 * bias.switched * ratio("nst", "nsd")?;
+        bias.each_n = 0.5 * mirror * ratio("nst", "nsd")?;
         // the top sources sit near the edge of saturation, so their currents follow their VSD
         let top_vsd = vdd - bias.top_node;
         bias.top = model.current("pb", bias_gate, top_vsd, 0.0)?;
-        let returned_diode = bias.switched * ratio("nsx", "nsd")?;
-        bias.returned = if returned_diode > OFF {
-            model.current("pxb", model.diode("pcd", returned_diode, 0.0)?, top_vsd, 0.0)?
+        // the complement diode carries what the switch mirror's copy leaves of its source
+        let complement_diode = bias.complement_source - mirror * ratio("ncm", "nsd")?;
+        bias.complement = if complement_diode > OFF {
+            model.current("ndb", model.diode("ncd", complement_diode, 0.0)?, bias.top_node, 0.0)?
         } else {
             0.0
         };
-        bias.branch = bias.top + bias.returned - bias.each_n;
+        bias.branch = bias.top - bias.each_n - bias.complement;
         bias.bottom = bias.branch + bias.each_p;
 
         // class-AB loops: the floating pair's split that gives both output devices one current
@@ -327,7 +333,7 @@ fn small_signal(model: &Model, condition: &Condition, bias: &OperatingPoint) -> 
     let pmos_input = model.small("p1", bias.each_p, bias.ps - bias.bottom_node, vdd - bias.ps)?;
     let nmos_input = model.small("n1", bias.each_n, bias.top_node - ns, ns)?;
     let top = model.small("pb", bias.top, vdd - bias.top_node, 0.0)?;
-    let returned = model.small("pxb", bias.returned, vdd - bias.top_node, 0.0)?;
+    let complement = model.small("ndb", bias.complement, bias.top_node, 0.0)?;
     let bottom = model.small("nb", bias.bottom, bias.bottom_node, 0.0)?;
     let cascode_p = model.small("pcb", bias.branch, bias.top_node - bias.gate_p, vdd - bias.top_node)?;
     let cascode_n = model.small("ncb", bias.branch, bias.gate_n - bias.bottom_node, bias.bottom_node)?;
@@ -342,7 +348,7 @@ fn small_signal(model: &Model, condition: &Condition, bias: &OperatingPoint) -> 
         let ro = 1.0 / device.gds;
         ro + node + (device.gm + device.gmb) * ro * node
     };
-    let up = cascode(&cascode_p, 1.0 / (top.gds + returned.gds + nmos_input.gds));
+    let up = cascode(&cascode_p, 1.0 / (top.gds + complement.gds + nmos_input.gds));
     let down = cascode(&cascode_n, 1.0 / (bottom.gds + pmos_input.gds));
 
     // the two gates: the NMOS pair's current arrives at the PMOS gate and the PMOS pair's at the
@@ -364,7 +370,7 @@ fn small_signal(model: &Model, condition: &Condition, bias: &OperatingPoint) -> 
     let phase_margin_deg = 90.0 - (gbw_hz / output_pole).atan().to_degrees();
 
     // noise: every device whose drain current reaches the summing nodes, both halves
-    let sources = [pmos_input, nmos_input, top, returned, bottom];
+    let sources = [pmos_input, nmos_input, top, complement, bottom];
     let white: f64 = 2.0 * sources.iter().map(|device| device.white).sum::<f64>();
     let flicker = |frequency: f64| 2.0 * sources.iter().map(|device| device.flicker_at(frequency)).sum::<f64>();
     let corner_decade = bisect(0.0, 9.0, |decade| Ok(white - flicker(10f64.powf(decade))), "the flicker corner")?;
@@ -379,8 +385,8 @@ fn small_signal(model: &Model, condition: &Condition, bias: &OperatingPoint) -> 
         + bias.vref_branch
         + bias.tail
         + 2.0 * bias.top
-        + bias.switched * model.width("nsx")? / model.width("nsd")?
-        + 2.0 * bias.returned
+        + bias.idle
+        + bias.complement_source
         + bias.output;
 
     Ok(Prediction {

@@ -193,6 +193,10 @@ pub struct Target {
     pub accuracy: Option<f64>,
     /// A bound of its own on the worst on-resistance.
     pub max_on_ohm: Option<f64>,
+    /// Memory of a hold: after a step of hold_step_v within time_us, no more than
+    /// hold_memory_v of the previous level may be left on the capacitor at its slow corner.
+    pub hold_step_v: Option<f64>,
+    pub hold_memory_v: Option<f64>,
     /// The window and its resistor, for scale = "window"; a settling target can stand for its top.
     pub window_low_ohm: Option<f64>,
     pub window_high_ohm: Option<f64>,
@@ -201,7 +205,8 @@ pub struct Target {
 }
 
 impl Target {
-    /// The worst on-resistance allowed: settling within the time with the law's margin, and the own bound.
+    /// The worst on-resistance allowed: settling within the time with the law's margin, the
+    /// hold's memory, and the own bound, whichever is least.
     pub fn max_on_resistance(&self) -> Option<f64> {
         let settling = match (self.capacitor_pf, self.time_us, self.accuracy) {
             (Some(capacitor), Some(time), Some(accuracy)) => {
@@ -209,9 +214,17 @@ impl Target {
             }
             _ => None,
         };
-        match (settling, self.max_on_ohm) {
-            (Some(a), Some(b)) => Some(a.min(b)),
-            (a, b) => a.or(b),
+        [settling, self.memory_bound(), self.max_on_ohm].into_iter().flatten().reduce(f64::min)
+    }
+
+    /// R C <= t / ln(step / memory), with the capacitor at the slow MIM corner. The law's
+    /// margin is not applied: the bound is on the worst on-resistance that ngspice confirms.
+    pub fn memory_bound(&self) -> Option<f64> {
+        match (self.capacitor_pf, self.time_us, self.hold_step_v, self.hold_memory_v) {
+            (Some(capacitor), Some(time), Some(step), Some(memory)) => {
+                Some(time * 1e-6 / ((step / memory).ln() * capacitor * 1e-12 * super::MIM_SLOW))
+            }
+            _ => None,
         }
     }
 }
@@ -227,6 +240,20 @@ pub fn parse_targets(text: &str, source: &str) -> Result<BTreeMap<String, Target
     let targets = file.switches.ok_or_else(|| format!("design file {source} has no [switches] targets"))?;
     if targets.is_empty() {
         return Err(format!("design file {source} names no switch"));
+    }
+    for (name, target) in &targets {
+        match (target.hold_step_v, target.hold_memory_v) {
+            (None, None) => {}
+            (Some(step), Some(memory)) if memory > 0.0 && step > memory => {
+                if target.capacitor_pf.is_none() || target.time_us.is_none() {
+                    return Err(format!("design file {source}: switch {name}'s hold memory needs capacitor_pf and time_us"));
+                }
+            }
+            (Some(_), Some(_)) => {
+                return Err(format!("design file {source}: switch {name}'s hold memory must be positive and under its step"))
+            }
+            _ => return Err(format!("design file {source}: switch {name} needs both hold_step_v and hold_memory_v")),
+        }
     }
     Ok(targets)
 }

@@ -30,7 +30,7 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 
 Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the switch sizes of issue 8 and the unit of issue 10 (docs/cells.md).
 
-The sizing targets of the op-amp, the switches and the unit capacitor are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md, docs/cells.md). The netlister and the tiler read the sizes. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr, channel_gain, channel_inl, channel_idd, channel_mismatch) and the reset-window study deck that `make reset-window` runs.
+The sizing targets of the op-amp, the switches and the unit capacitor are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md, docs/cells.md). The netlister and the tiler read the sizes. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr, opamp_idd, channel_gain, channel_inl, channel_idd, channel_mismatch) and the reset-window study deck that `make reset-window` runs.
 
 ## Tools
 

@@ -6,7 +6,7 @@ The cells are those of docs/cells.md, docs/opamp.md and docs/switches.md, and ev
 
 ## Gain bench
 
-benches/channel_gain.sp recovers Cx from the thesis's falling step from 2.5 V to 1.5 V, at vmid = vpark = 0.5 V, with the 2 pF stray from inn to vss, 10 pF on out and the 10 uA reference into ibias. It runs Cx = 0.5 pF, 998 fF and 1.103 pF at both feedback settings. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. The held output of a cycle is read at 169 us, 1 us before sample closes again. Transients run with reltol = 1e-4, a 100 ns maximum step and one thread.
+benches/channel_gain.sp recovers Cx from the thesis's falling step from 2.5 V to 1.5 V, at vmid = vpark = 0.5 V, with the 2 pF stray from inn to vss, 10 pF on out and the 10 uA reference into ibias. It runs Cx = 0.5 pF, 998 fF and 1.103 pF at both feedback settings. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. The held output of a cycle is read at 169 us, 1 us before sample closes again. The drive is 2.5 V less a depth (1 V) times a pattern of zeros and ones, so that one source sets the step. Transients run with reltol = 1e-5, a 100 ns maximum step and one thread (see "Cycle order" below for the tolerance).
 
 A reading is the held output of a step cycle minus the held output of a cycle at the same setting with the drive held static (second design review, case 2), so A1's offset, S1's charge and A2's offset drop out. The bench prints, as absolute values:
 
@@ -15,65 +15,72 @@ A reading is the held output of a step cycle minus the held output of a cycle at
 | cx_error_pct | reading x nominal Cf / 1 V against the true Cx (Cf = 0.5 pF or 1 pF, the step measured on the drive) | every Cx at both settings (6) |
 | cal_error_pct | 0.5 pF x reading(Cx) / reading(0.5 pF) against the true Cx | 998 fF and 1.103 pF at both settings (4) |
 | ratio_error_pct | reading at 0.5 pF feedback / reading at 1 pF, against 2 | every Cx (3) |
+| static_order_uv | a static cycle after a step cycle against the static cycle before it, same setting, in uV | the reference at both settings, and each sensor at 0.5 pF (4) |
 | inn_min, inn_max | lowest and highest inn over all transients (design review R4) | once |
 
-Three transients carry the eight cycles that this needs, and Cx is changed between them with `alter`:
+Three transients carry the fourteen cycles that this needs, and Cx is changed between them with `alter`:
 
 | Transient | Cx | Cycles | Length |
 |---|---|---|---|
-| 1 | 0.5 pF | static at 0.5 pF feedback, static at 1 pF, step at 1 pF, step at 0.5 pF | 470 us |
-| 2 | 998 fF | step at 1 pF, step at 0.5 pF | 270 us |
-| 3 | 1.103 pF | step at 1 pF, step at 0.5 pF | 270 us |
+| 1 | 0.5 pF | static, step, static at 0.5 pF feedback, then static, step, static at 1 pF | 670 us |
+| 2 | 998 fF | static, step, static at 0.5 pF, then a step at 1 pF | 470 us |
+| 3 | 1.103 pF | the same | 470 us |
 
-Both static readings come from the first transient and serve all three sensors. Each transient starts with reset closed until 40 us and sample closed for its first 5 us, so that the operating point has a path to inn and the hold starts at the gain stage's level. FBSEL changes 25 us into a cycle, while reset is closed. The cycles are ordered so that the held level only rises from one cycle to the next (see below). A transient that stops early, or never starts, leaves every figure that rests on it unprinted, and inn_min and inn_max are printed only when all three finish. Every transient starts from ngspice's const plot, so one that leaves no plot of its own is measured there and fails, rather than being read from the run before it.
+The readings take both static levels from the first transient, the static cycles that come before its steps, and these serve all three sensors. Each transient starts with reset closed until 40 us and sample closed for its first 5 us, so that the operating point has a path to inn and the hold starts at the gain stage's level. FBSEL changes 25 us into a cycle, while reset is closed. A transient that stops early, or never starts, leaves every figure that rests on it unprinted, and inn_min and inn_max are printed only when all three finish. Every transient starts from ngspice's const plot, so one that leaves no plot of its own is measured there and fails, rather than being read from the run before it.
 
-tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal switches, capacitors of chosen value, an amplifier of gain 1e6) and compares every printed figure with its closed form within 0.003 percentage points. Offsets of 2.5 mV in both amplifiers leave every calibrated figure under 0.003 %. Three cases sit just past a limit and must print just past it: both feedback halves 1.05 % small (cx_error_pct 1.05 %), C2 0.42 % large (ratio_error_pct 0.21 %), and a bent follower that calibrates 1.103 pF at 0.5 pF feedback 0.52 % high. A transient that stops at 150 us leaves its five figures and inn's range unprinted, and operating points that fail in the two sensors' transients leave only the reference's figures.
+### Cycle order
+
+A static cycle after a step cycle is the falling order. The hold comes down by the step's height in the 10 us sample (up to 2.2 V for 1.103 pF at the 0.5 pF setting), and whatever it keeps of the level before shows as a difference from the static cycle before the step. Our own row cx_recovery_order holds every static_order_uv within 30 uV at every corner (design review R22). The same 30 uV bounds S4's on-resistance with C3 (docs/switches.md). With attempt 9 of the op-amp, whose idle NMOS tail floated, the bench had to order its cycles so that the held level only rose, because after a fall A2's tail settled slowly and moved the hold by 0.34 mV at tt. With the idle current of attempt 10 (docs/opamp.md) the order no longer matters, and the readings are taken the same way in either order.
+
+At reltol = 1e-4 the transient's own error left 11 uV to 32 uV in a held level after a fall at ff_cold with VMID = 0.4 V, and 1.1 uV at 1e-5 (scratch runs of the bench on 2026-12-23). The bench therefore runs at 1e-5. At tt a corner took 29.4 s of CPU at 1e-5 against 23.5 s at 1e-4, and channel_gain took 353.5 s of CPU over its ten runs of the sign-off of 2026-12-23 (31.5 s to 44.7 s each, rerun with `/usr/bin/time`), against 157.8 s over nine runs before, with its shorter transients at 1e-4. The other channel benches stay at 1e-4: their rows are far coarser than the solver's error.
+
+### Slewing case
+
+With the parameter slew set to 1 the bench runs one more case: VMID = vpark = 0.4 V and a 1.028 V step, so that 998 fF at the 0.5 pF setting holds 2.45 V, and A2's hold slews from 0.4 V up through its input pairs' hand-over and back. It runs the reference and 998 fF only, once at the bench's reltol and once more at 1e-4, prints cal_error_pct, ratio_error_pct and static_order_uv of the first pass, and prints reltol_change_pct, the largest change of the two calibrated readings and the two gain ratios between the passes, in percentage points. With attempt 9 such a cycle at ff_cold stopped ngspice with "timestep too small" at reltol 1e-4, and our own rows run the case at ff_cold:
+
+| Row | Figure | Bar |
+|---|---|---|
+| gain_ratio_slewing | ratio_error_pct | <= 0.2 % |
+| cx_recovery_calibrated_slewing | cal_error_pct | <= 0.5 % |
+| cx_recovery_order_slewing | static_order_uv | <= 30 uV |
+| cx_recovery_reltol | reltol_change_pct | <= 0.02 percentage points |
+
+tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal switches, capacitors of chosen value, an amplifier of gain 1e6) and compares every printed figure with its closed form within 0.003 percentage points. Offsets of 2.5 mV in both amplifiers leave every calibrated figure under 0.003 % and every static_order_uv under 1 uV. Four cases sit just past a limit and must print just past it: both feedback halves 1.05 % small (cx_error_pct 1.05 %), C2 0.42 % large (ratio_error_pct 0.21 %), a bent follower that calibrates 1.103 pF at 0.5 pF feedback 0.52 % high, and S4 at 447.5 kOhm, which keeps 31 uV of 1.103 pF's 2.206 V fall and 28 uV of 998 fF's, each within 0.5 uV of the hand figure. A transient that stops leaves its figures and inn's range unprinted, and operating points that fail in the two sensors' transients leave only the reference's figures. For the slewing case the test inserts an alter of the behavioural channel after the bench's change of solver setting, so that the second pass differs: C2 0.042 % larger moves both gain ratios by 0.021 points and reads just past the 0.02 bar, 0.038 % reads just inside, and C1 0.03 % larger in the sensor's run alone moves a calibrated reading most, which the bench then takes as the largest change.
 
 ### Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with the 125 fF unit, on the schematic (the channel has no layout yet). At tt:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 10 of the op-amp, on the schematic (the channel has no layout yet). At tt:
 
 | Cx | cx_error_pct at 0.5 pF | cx_error_pct at 1 pF | cal_error_pct at 0.5 pF | cal_error_pct at 1 pF | ratio_error_pct |
 |---|---|---|---|---|---|
-| 0.5 pF | 0.1061 | 0.0958 | reference | reference | 0.0102 |
-| 998 fF | 0.0937 | 0.1006 | 0.0124 | 0.0047 | 0.0069 |
-| 1.103 pF | 0.1007 | 0.0984 | 0.0054 | 0.0026 | 0.0023 |
+| 0.5 pF | 0.1025 | 0.0957 | reference | reference | 0.0068 |
+| 998 fF | 0.0962 | 0.0983 | 0.0063 | 0.0026 | 0.0021 |
+| 1.103 pF | 0.0977 | 0.0970 | 0.0049 | 0.0013 | 0.0006 |
 
-cx_recovery holds with 0.106 % at worst against its 1 % row. The unit itself is 0.1 % over 125 fF (9.08 um on the 10 nm step). With the earlier 9 um unit of 122.9 fF every Cx read 1.67 % to 1.68 % high (design review R13). Over all nine corners:
+cx_recovery holds with 0.103 % at worst against its 1 % row. Over all nine corners:
 
-| Corner | Worst cal_error_pct | Worst ratio_error_pct | inn_min | inn_max |
-|---|---|---|---|---|
-| tt | 0.0124 % | 0.0102 % | 0.4463 V | 0.5503 V |
-| ss_hot | 0.0546 % | 0.0609 % | 0.4389 V | 0.5574 V |
-| ss_cold | 0.0105 % | 0.0080 % | 0.4532 V | 0.5441 V |
-| ff_hot | 0.0335 % | 0.0290 % | 0.4397 V | 0.5550 V |
-| ff_cold | 0.0111 % | 0.0097 % | 0.4546 V | 0.5425 V |
-| sf_hot | 0.0569 % | 0.0637 % | 0.4399 V | 0.5558 V |
-| sf_cold | 0.0318 % | 0.0291 % | 0.4543 V | 0.5429 V |
-| fs_hot | 0.0415 % | 0.0489 % | 0.4390 V | 0.5569 V |
-| fs_cold | 0.0061 % | 0.0073 % | 0.4535 V | 0.5436 V |
+| Corner | Worst cal_error_pct | Worst ratio_error_pct | Worst static_order_uv | inn_min | inn_max |
+|---|---|---|---|---|---|
+| tt | 0.0063 % | 0.0068 % | 0.1 uV | 0.4484 V | 0.5483 V |
+| ss_hot | 0.0103 % | 0.0091 % | 0.4 uV | 0.4415 V | 0.5550 V |
+| ss_cold | 0.0058 % | 0.0088 % | 16.5 uV | 0.4539 V | 0.5436 V |
+| ff_hot | 0.0198 % | 0.0251 % | 0.1 uV | 0.4428 V | 0.5522 V |
+| ff_cold | 0.0035 % | 0.0079 % | 0.3 uV | 0.4560 V | 0.5410 V |
+| sf_hot | 0.0101 % | 0.0113 % | 0.1 uV | 0.4426 V | 0.5533 V |
+| sf_cold | 0.0034 % | 0.0067 % | 0.3 uV | 0.4551 V | 0.5423 V |
+| fs_hot | 0.0076 % | 0.0079 % | 0.0 uV | 0.4423 V | 0.5542 V |
+| fs_cold | 0.0052 % | 0.0076 % | 0.3 uV | 0.4546 V | 0.5424 V |
 
-cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0569 % and 0.0637 %, both at sf_hot. inn stays between 0.439 V and 0.558 V, well inside the 0.1 V from either rail that design review R4 asks, and our own rows cx_recovery_inn_min and cx_recovery_inn_max judge it at every corner. The CPU time of the bench, from the spec run of 2026-12-23 with the 125 fF unit rerun from build/signoff/channel/spec/channel_gain with `/usr/bin/time` and the kit's .spiceinit, was 157.8 s over its nine decks, 16.0 s to 19.6 s a corner, against the plan's 1.5 CPU-min a corner after extraction.
+cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0198 % and 0.0251 %, both at ff_hot, against 0.0569 % and 0.0637 % with attempt 9. inn stays between 0.441 V and 0.555 V. cx_recovery_order holds with 16.5 uV at worst, at ss_cold, where the four static_order_uv figures (7.4 uV, 3.6 uV, 14.9 uV and 16.5 uV) follow the falls before them (1 V, 0.5 V, 2.0 V and 2.2 V), about 7.5 uV a volt, as an RC memory of the hold does. exp(-10 us / RC) = 7.5e-6 gives RC = 0.85 us, or 386 kOhm with C3 at the slow MIM corner (2.2 pF), against S4's predicted worst of 346 kOhm over the corners, so A1's output and the switch's gate edges take the rest. At a 2.45 V fall that leaves about 18 uV, inside 30 uV. At every other corner it is under 0.5 uV.
 
-### Memory in the op-amps
+The slewing case at ff_cold read 0.0027 % calibrated, 0.0069 % gain ratio, 1.1 uV of memory and 0.0028 percentage points between the two solver settings. With attempt 9 it stopped with "timestep too small ... trouble with node ibias".
 
-Each op-amp's NMOS pair is off below its hand-over (about 1.5 V at tt), and its tail node (ns) is then held by leakage alone. In this bench A1's inputs sit at 0.5 V, so its tail floats throughout, and A2's floats whenever the hold is below the hand-over. The node moves slowly after A2's input falls and couples into the 2 pF hold through the pair's gate capacitance. In a scratch run at tt, a static cycle that followed a step at 1 pF feedback (held level 1.62 V) read 0.34 mV above the static cycle's steady level. The bench therefore orders its cycles so that the held level only rises.
+The case of the op-amp repair that showed the memory, ss_cold with the fast MIM corner (cap_bcs), was run once outside CI (scratch decks on 2026-12-23, the bench as it was before with attempt 9, and the bench as it is with attempt 10):
 
-The same node makes ngspice's operating point uncertain. At ss_cold the operating point at reltol = 1e-4 put A1's tail at 0.515 V, and at 1e-5 at 0.246 V, and the held outputs of the two runs then differed by up to 1.5 mV. The figures of the bench, with the 9 um unit, were checked against two scratch variants on 2026-12-23: one with every cycle repeated three times and read on the third, and one at reltol = 1e-5.
-
-| Corner | Bench: cal, ratio | Three cycles each: cal, ratio | reltol = 1e-5: cal, ratio |
+| Supply | Attempt 9, rising-only bench, reltol 1e-4 | Attempt 10, this bench, reltol 1e-5 | Attempt 10, this bench, reltol 1e-4 |
 |---|---|---|---|
-| tt | 0.0103 %, 0.0096 % | 0.0131 %, 0.0107 % | 0.0086 %, 0.0098 % |
-| ss_hot | 0.0546 %, 0.0607 % | 0.0127 %, 0.0173 % | 0.0554 %, 0.0609 % |
-| ss_cold | 0.0116 %, 0.0085 % | 0.0498 %, 0.0528 % | 0.0120 %, 0.0424 % |
-| ff_hot | 0.0341 %, 0.0216 % | 0.0452 %, 0.0378 % | not run |
-| ff_cold | 0.0049 %, 0.0143 % | 0.0069 %, 0.0074 % | not run |
-| sf_hot | 0.0585 %, 0.0678 % | 0.0073 %, 0.0180 % | 0.0575 %, 0.0663 % |
-| sf_cold | 0.0413 %, 0.0366 % | 0.0076 %, 0.0066 % | not run |
-| fs_hot | 0.0377 %, 0.0458 % | 0.0157 %, 0.0146 % | 0.0372 %, 0.0459 % |
-| fs_cold | 0.0101 %, 0.0105 % | 0.0102 %, 0.0066 % | not run |
-
-The three variants agree within 0.06 percentage points, which is the size of the memory, and the largest figure of any of them, 0.068 %, is a third of the 0.2 % ratio row. At ss_cold, reltol = 1e-5 moved cx_error_pct from 7.45 % to 7.62 %, through the different operating point. At tt, the only corner where cx_recovery is judged, the three variants agree within 0.007 percentage points on cx_error_pct. A defined current in the idle tail should remove both effects, and that is a change to the op-amp, not to the bench.
+| 3.3 V | gain_ratio 0.1823 % | 0.0057 % | 0.0054 % |
+| 3.465 V | gain_ratio 0.2140 % | 0.0068 % | 0.0073 % |
 
 ### Planted fault cf_unit_short
 
@@ -120,73 +127,75 @@ tests/channel_benches.rs runs the bench as it is around a behavioural channel: a
 
 ### Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with the 125 fF unit, on the schematic (the channel layout is not drawn yet):
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 10 of the op-amp, on the schematic (the channel layout is not drawn yet):
 
 | Corner | Gain, 0.5 pF | INL, 0.5 pF | Gain, 1 pF | INL, 1 pF | inn, lowest | inn, highest |
 |---|---|---|---|---|---|---|
-| tt | 1.9941 | 0.0180 % | 0.9971 | 0.0114 % | 0.125 V | 0.262 V |
-| ss_hot | 1.8148 | 0.0052 % | 0.9072 | 0.0074 % | 0.103 V | 0.279 V |
-| ss_cold | 1.8162 | 0.0110 % | 0.9077 | 0.0240 % | 0.127 V | 0.386 V |
-| ff_hot | 2.2093 | 0.0121 % | 1.1047 | 0.0147 % | 0.125 V | 0.261 V |
-| ff_cold | 2.2137 | 0.0121 % | 1.1065 | 0.0079 % | 0.144 V | 0.247 V |
-| sf_hot | 1.9928 | 0.0123 % | 0.9962 | 0.0094 % | 0.115 V | 0.269 V |
-| sf_cold | 1.9952 | 0.0150 % | 0.9973 | 0.0073 % | 0.137 V | 0.287 V |
-| fs_hot | 1.9936 | 0.0124 % | 0.9965 | 0.0116 % | 0.113 V | 0.271 V |
-| fs_cold | 1.9984 | 0.0084 % | 0.9973 | 0.0094 % | 0.136 V | 0.285 V |
+| tt | 1.9944 | 0.0047 % | 0.9970 | 0.0061 % | 0.126 V | 0.261 V |
+| ss_hot | 1.8148 | 0.0066 % | 0.9072 | 0.0048 % | 0.104 V | 0.278 V |
+| ss_cold | 1.8159 | 0.0064 % | 0.9076 | 0.0313 % | 0.128 V | 0.387 V |
+| ff_hot | 2.2096 | 0.0088 % | 1.1049 | 0.0095 % | 0.126 V | 0.260 V |
+| ff_cold | 2.2133 | 0.0081 % | 1.1064 | 0.0075 % | 0.145 V | 0.246 V |
+| sf_hot | 1.9929 | 0.0060 % | 0.9963 | 0.0057 % | 0.116 V | 0.268 V |
+| sf_cold | 1.9949 | 0.0117 % | 0.9973 | 0.0076 % | 0.138 V | 0.288 V |
+| fs_hot | 1.9935 | 0.0075 % | 0.9966 | 0.0076 % | 0.115 V | 0.270 V |
+| fs_cold | 1.9950 | 0.0063 % | 0.9972 | 0.0054 % | 0.137 V | 0.286 V |
 
 | Row | Bar | Worst | Where |
 |---|---|---|---|
-| inl | <= 0.1 % | 0.0240 % | ss_cold, 1 pF |
-| inl_inn_min | >= -0.1 V | 0.103 V | ss_hot |
-| inl_inn_max | <= 3.4 V | 0.386 V | ss_cold |
-| inl_stair_bottom | 0.18 V to 0.22 V | 0.1984 V to 0.2004 V | ff_hot and sf_cold |
-| inl_stair_top | 3.08 V to 3.12 V | 3.0993 V to 3.1009 V | ss_cold and ff_hot |
-| inl_fast_edge | <= 0.1 % | 0.0130 % | tt |
-| inl_fast_edge_inn_min | >= -0.1 V | -0.334 V, missed | tt |
-| inl_fast_edge_inn_max | <= 3.4 V | 0.663 V | tt |
+| inl | <= 0.1 % | 0.0313 % | ss_cold, 1 pF |
+| inl_inn_min | >= -0.1 V | 0.104 V | ss_hot |
+| inl_inn_max | <= 3.4 V | 0.387 V | ss_cold |
+| inl_stair_bottom | 0.18 V to 0.22 V | 0.1980 V to 0.2005 V | ff_hot and ff_cold |
+| inl_stair_top | 3.08 V to 3.12 V | 3.0994 V to 3.1006 V | ss_cold and ff_hot |
+| inl_fast_edge | <= 0.1 % | 0.0083 % | tt |
+| inl_fast_edge_inn_min | >= -0.1 V | -0.331 V, missed | tt |
+| inl_fast_edge_inn_max | <= 3.4 V | 0.661 V | tt |
 
-The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setting), and the staircase set from it ends within 1 mV of 3.1 V everywhere. At tt the gain reads 0.3 % under the nominal Cx / Cf of 2 with the 125 fF unit, where the 9 um unit of the first runs read 1.5 % over. INL is under a quarter of the limit at every corner and setting. With the 9 um unit, rerunning the tt deck at reltol = 1e-5 and 1e-6 gave figures within about 0.002 % of those at 1e-4, so the bench's figures are converged to that level. This INL leaves out mismatch. Adding the follower's offset over 40 mismatch samples to these points (second review, case 1) is not built yet and stays in the reason of the pending row channel:spec:inl. Beside it, the follower's largest offset step over those samples is 2.42 mV (sample 38, offset_step in docs/opamp.md).
+With attempt 9 the worst INL was 0.0240 %, also at ss_cold and 1 pF, and every other corner and setting read between 0.005 % and 0.018 %. The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setting), and the staircase set from it ends within 1 mV of 3.1 V everywhere. At tt the gain reads 0.3 % under the nominal Cx / Cf of 2 with the 125 fF unit, where the 9 um unit of the first runs read 1.5 % over. INL is under a quarter of the limit at every corner and setting. With the 9 um unit, rerunning the tt deck at reltol = 1e-5 and 1e-6 gave figures within about 0.002 % of those at 1e-4, so the bench's figures are converged to that level. This INL leaves out mismatch, which the goal inl_with_offset adds (see Mismatch below). Beside it, the follower's largest offset step over the 40 samples is 2.82 mV (sample 3, offset_step in docs/opamp.md).
 
-With 100 ns drive edges INL still holds (0.0130 % at worst), but inn falls to -0.334 V and rises to 0.663 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
+With 100 ns drive edges INL still holds (0.0083 % at worst), but inn falls to -0.331 V and rises to 0.661 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
 
 channel_inl took 435 s of CPU over its nine corner runs (43 s to 58 s each) and 49 s for the fast case, measured with the 125 fF unit by rerunning the decks of the spec run of 2026-12-23 with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
 
 ## Supply-current bench
 
-benches/channel_idd.sp holds reset and sample closed and FBSEL low, with a static drive, Cx = 1 pF, the 2 pF stray and 10 pF on out. A1 then follows VMID through S1, and A2 follows A1 through S4, so both op-amps sit at the same level. A DC sweep of VMID (vpark follows it) from 0.2 V to 3.1 V in 50 mV steps gives idd, the current out of the vdd source, at 0.2 V, 1.65 V and 3.1 V. It counts the 10 uA reference, which the bench feeds from vdd. The bias current of each op-amp is the drain current of the NMOS diode (bn) behind its ibias pin, read as a device vector (@n.xdut.xa1.xbn.nsg13_hv_nmos[ids]). The schematic keeps that name, but an extracted netlist renumbers its devices, so the probe must be moved to a labelled net once the channel is drawn. Nothing is printed unless the sweep reached 3.1 V. A 1 TOhm shunt from every node to ground lets the sweep converge at ss_cold and fs_cold, where some points needed ngspice's transient fallback without it. It moved idd at tt by at most 5 nA.
+benches/channel_idd.sp holds reset and sample closed and FBSEL low, with a static drive, Cx = 1 pF, the 2 pF stray and 10 pF on out. A1 then follows VMID through S1, and A2 follows A1 through S4, so both op-amps sit at the same level. A DC sweep of VMID (vpark follows it) from 0.2 V to 3.1 V in 50 mV steps gives idd, the current out of the vdd source, at 0.2 V, 1.65 V and 3.1 V. It counts the 10 uA reference, which the bench feeds from vdd. Nothing is printed unless the sweep reached 3.1 V. A 1 TOhm shunt from every node to ground lets the sweep converge at ss_cold and fs_cold, where some points needed ngspice's transient fallback without it. It moved idd at tt by at most 5 nA.
 
-The locked row supply_current holds idd to 400 uA at 3.3 V and 3.465 V, every value printed. Own rows hold each op-amp's bias (bias_a1, bias_a2) within 10 % of 10 uA (design review R16), and inn within 0.1 V of the rails. tests/channel_benches.rs runs the bench around a behavioural channel whose current is a known function of VMID, with kit NMOS diodes fed 9.5 uA and 10.5 uA for the two bias inputs. The three idd values come out at their levels in order (400.9 uA at 3.1 V, just past the limit, is printed as it is), the two bias currents are told apart in both orders, and a channel that cannot be solved above 3.0 V prints nothing.
+The bias current of each op-amp is read from a source, because an extracted netlist renumbers the devices and a missing device vector would void the run (design review R21). A replica op-amp, unpowered and with every pin but ibias on vss, has its ibias pin held by a VCVS at the level of A1's bias net (ib1, and ib2 for A2), through a 0 V source. Only the replica's bias diode conducts there, so the current in that source is the current of A1's own bias diode at the same voltage. At ff_cold and 3.3 V it read 10.20713 uA against 10.20712 uA from the diode's device vector in the same deck (a scratch run on 2026-12-23), and at tt the two agreed to seven digits. A first version powered the replicas from a supply of their own as followers at 1.65 V, and at ff_cold every point of the sweep then needed ngspice's transient fallback, over 12 CPU-minutes a run. The replicas draw nothing from vdd. When the channel is drawn, ib1 and ib2 must be labelled in its top cell.
+
+The locked row supply_current holds idd to 400 uA at 3.3 V and 3.465 V, every value printed. Own rows hold each op-amp's bias (bias_a1, bias_a2) within 10 % of 10 uA (design review R16), and inn within 0.1 V of the rails. tests/channel_benches.rs runs the bench around a behavioural channel whose current is a known function of VMID, and whose op-amps are a kit NMOS diode fed 9.5 uA and 10.5 uA. The three idd values come out at their levels in order and equal the model's current exactly, so the replicas add nothing to idd (400.9 uA at 3.1 V, just past the limit, is printed as it is), the two bias currents are told apart in both orders, and a channel that cannot be solved above 3.0 V prints nothing.
 
 ### Results
 
-From `signoff run signoff/channel.toml --only spec -v` on 2026-12-23, on the schematic, idd in uA:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 10 of the op-amp, on the schematic, idd in uA:
 
 | Corner | 0.2 V, 3.3 V | 1.65 V, 3.3 V | 3.1 V, 3.3 V | 0.2 V, 3.465 V | 1.65 V, 3.465 V | 3.1 V, 3.465 V |
 |---|---|---|---|---|---|---|
-| tt | 244.4 | 266.1 | 371.2 | 246.5 | 268.5 | 376.0 |
-| ss_hot | 242.4 | 259.8 | 359.4 | 244.3 | 261.9 | 363.9 |
-| ss_cold | 240.0 | 258.6 | 370.2 | 242.4 | 261.4 | 375.6 |
-| ff_hot | 247.8 | 297.5 | 372.6 | 249.7 | 299.7 | 377.2 |
-| ff_cold | 246.8 | 276.3 | 387.2 | 249.3 | 279.1 | 392.5 |
-| sf_hot | 244.6 | 266.2 | 363.8 | 246.5 | 268.3 | 368.3 |
-| sf_cold | 242.9 | 262.1 | 375.8 | 245.3 | 265.0 | 381.0 |
-| fs_hot | 245.5 | 281.9 | 367.0 | 247.4 | 284.0 | 371.6 |
-| fs_cold | 243.8 | 266.9 | 381.3 | 246.3 | 269.7 | 386.6 |
+| tt | 300.7 | 320.5 | 343.5 | 303.5 | 323.7 | 347.8 |
+| ss_hot | 297.8 | 315.5 | 333.1 | 300.2 | 318.3 | 337.1 |
+| ss_cold | 296.2 | 319.5 | 342.9 | 299.3 | 323.3 | 348.0 |
+| ff_hot | 304.1 | 319.7 | 345.8 | 306.7 | 322.5 | 350.0 |
+| ff_cold | 304.2 | 325.2 | 359.3 | 307.5 | 329.1 | 364.2 |
+| sf_hot | 300.3 | 317.6 | 337.4 | 302.8 | 320.5 | 341.4 |
+| sf_cold | 299.5 | 323.5 | 348.7 | 302.6 | 327.4 | 353.5 |
+| fs_hot | 301.4 | 317.3 | 340.8 | 303.9 | 320.1 | 344.9 |
+| fs_cold | 300.7 | 324.3 | 353.4 | 304.0 | 328.1 | 358.3 |
 
 | Row | Bar | Worst | Where |
 |---|---|---|---|
-| supply_current | <= 400 uA | 392.5 uA | ff_cold, 3.1 V, 3.465 V |
-| supply_current_bias_a1 | 9 uA to 11 uA | 10.15 uA to 10.23 uA | ss_hot 3.3 V, ff_cold 3.465 V |
-| supply_current_bias_a2 | 9 uA to 11 uA | 10.15 uA to 10.23 uA | ss_hot 3.3 V, ff_cold 3.465 V |
-| supply_current_inn_min, supply_current_inn_max | >= -0.1 V, <= 3.4 V | 0.199 V, 3.100 V | ff_hot, tt |
+| supply_current | <= 400 uA | 364.2 uA | ff_cold, 3.1 V, 3.465 V |
+| supply_current_bias_a1 | 9 uA to 11 uA | 10.15 uA to 10.23 uA | every corner, level and supply |
+| supply_current_bias_a2 | 9 uA to 11 uA | 10.15 uA to 10.23 uA | every corner, level and supply |
+| supply_current_inn_min, supply_current_inn_max | >= -0.1 V, <= 3.4 V | 0.199 V, 3.100 V | ff_hot, ss_cold |
 
-The row is met everywhere, by 7.5 uA at its worst. The current rises at the top level, where both op-amps sit at 3.1 V. An operating point of the same deck at ff_cold, 3.465 V and 3.1 V, with each device's current printed, gave 40.7 uA in the reference and the channel's mirrors (iref, bpd, bp1, bp2) and 176 uA in each op-amp. In each op-amp the output PMOS carries 77.4 uA there against 34.4 uA at 0.2 V, because it has little voltage across it at the top (docs/opamp.md), and the mirror that returns the switched tail current (pcd, pxa, pxb) carries 28.6 uA that is zero at 0.2 V. These two account for the whole rise of 143 uA from 0.2 V to 3.1 V, and both op-amps carry it alike. The two bias currents are equal to four digits, because bp1 and bp2 share one gate and sit at the same drain voltage.
+With attempt 9 of the op-amp the channel drew 240.0 uA to 392.5 uA (worst at ff_cold, 3.1 V, 3.465 V), 143 uA more at the top level than at the bottom, because each op-amp's output PMOS and its returned-current mirror carried the rise. With attempt 10 it draws 296.2 uA to 364.2 uA. The worst point is 28.3 uA lower, and the rise from 0.2 V to 3.1 V is 57 uA at ff_cold, 3.465 V, the output pair's own rise in both op-amps (docs/opamp.md). At 0.2 V the channel draws about 56 uA more than before, because each op-amp now spends its NMOS tail's current at every level. We aim at a channel of 250 uA, so this is a step away from that aim at the low levels, taken to keep the class-AB branch's current at every level.
 
-channel_idd took 23 s of CPU over its 18 runs (1.1 s to 1.4 s each), measured by rerunning the decks of the spec run of 2026-12-23 with `/usr/bin/time`.
+channel_idd took 42.8 s of CPU over its 18 runs (1.7 s to 3.0 s each), measured by rerunning the decks of that run with `/usr/bin/time`, against 23 s before the replicas joined it.
 
 ### Planted fault
 
-classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In `signoff run signoff/channel.toml --only faults -v` on 2026-12-23 it was caught by spec:supply_current/schematic, with 561.9 uA at ff_cold, 3.465 V and 37 of the 54 values over 400 uA, while the same row passed on the unpatched copy.
+classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In the whole `signoff run signoff/channel.toml -v` of 2026-12-23, with attempt 10 of the op-amp, it was caught by spec:supply_current/schematic, with 519.5 uA at ff_cold, 3.465 V and all 54 values over 400 uA, while the same row passed on the unpatched copy (561.9 uA with attempt 9).
 
 ## Mismatch
 
@@ -199,18 +208,18 @@ With every reading taken against the static-drive reading, A1's offset and S1's 
 
 The deviation from the end-point line is linear in the points, so the INL with mismatch is at most the nominal INL plus inl_offset_pct. A calibrated error adds likewise to first order. Two goals of signoff/channel.toml hold those sums: inl_with_offset is the worst nominal INL over the nine corners plus the worst inl_offset_pct over the samples, held to 0.1 %, and calibrated_with_offset is the same for cx_recovery_calibrated, held to 0.5 %. Using the worst of each side over corners and samples makes both sums bounds, not estimates.
 
-From `signoff run signoff/channel.toml --only spec,goals -v` on 2026-12-23:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 10 of the op-amp:
 
-| Figure | Worst | Where | Goal |
-|---|---|---|---|
-| inl_offset_pct | 0.0364 % | tt, sample 38 | |
-| cal_offset_pct | 0.118 % | tt, sample 38 | |
-| inl_with_offset | 0.0604 % | 0.0240 % + 0.0364 % | at most 0.1 %, met |
-| calibrated_with_offset | 0.175 % | 0.0569 % + 0.118 % | at most 0.5 %, met |
+| Figure | Worst | Where | Goal | With attempt 9 |
+|---|---|---|---|---|
+| inl_offset_pct | 0.0379 % | tt, sample 3 | | 0.0364 %, sample 38 |
+| cal_offset_pct | 0.128 % | tt, sample 3 | | 0.118 %, sample 38 |
+| inl_with_offset | 0.0692 % | 0.0313 % + 0.0379 % | at most 0.1 %, met | 0.0604 % |
+| calibrated_with_offset | 0.147 % | 0.0198 % + 0.128 % | at most 0.5 %, met | 0.175 % |
 
-Sample 38 is the one whose offset steps by 2.42 mV between 1.65 V and 3.1 V (offset_step in docs/opamp.md). The two rows are stretch rows of our own and gate nothing, and the goals carry the bars. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset steps by 2 mV at 2.0 V or by -1 mV at 1.0 V, and holds both figures to their closed forms within 1e-6 percentage points. A sweep that stops short of 3.1 V prints neither figure.
+Sample 3 is the one whose offset steps by 2.82 mV between 0.2 V and 3.1 V (offset_step in docs/opamp.md). The two rows are stretch rows of our own and gate nothing, and the goals carry the bars. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset steps by 2 mV at 2.0 V or by -1 mV at 1.0 V, and holds both figures to their closed forms within 1e-6 percentage points. A sweep that stops short of 3.1 V prints neither figure.
 
-tests/channel_seed.rs compares the method with one full channel transient with mismatch. It runs the gain bench's timing for 0.5 pF and 998 fF at the 0.5 pF setting (a static cycle, then the step), once on the nominal models and once on the kit's mismatch sections at seed 1, and reads both out and the hold node. The method takes the nominal readings and moves each by the follower's own offset at its two held levels (out minus the hold node in the mismatched run), which is what channel_mismatch assumes is all that mismatch leaves. The calibrated 998 fF must then agree with the mismatched channel's within 0.05 % of reading. In `cargo test --release --test channel_seed -- --nocapture` on 2026-12-23 the mismatched channel read 998.017 fF and the method 998.073 fF, 0.006 % apart (the nominal channel read 998.078 fF). At this seed A2's offset is -1.58 mV at both levels, so the readings barely move, and the test shows chiefly that A1's offset, S1's charge and the units' mismatch drop out of a calibrated reading. The four transients take 17 s of CPU. A missing, doubled or unreadable level fails the test.
+tests/channel_seed.rs compares the method with one full channel transient with mismatch. It runs the gain bench's timing for 0.5 pF and 998 fF at the 0.5 pF setting (a static cycle, then the step), once on the nominal models and once on the kit's mismatch sections at seed 1, and reads both out and the hold node. The method takes the nominal readings and moves each by the follower's own offset at its two held levels (out minus the hold node in the mismatched run), which is what channel_mismatch assumes is all that mismatch leaves. The calibrated 998 fF must then agree with the mismatched channel's within 0.05 % of reading. In `cargo test --release --locked --test channel_seed -- --nocapture` on 2026-12-23, with attempt 10 of the op-amp, the mismatched channel read 998.016 fF and the method 998.096 fF, 0.008 % apart (the nominal channel read 998.092 fF, and the follower's offset moved the two held levels by 0.017 mV and 0.040 mV). With attempt 9 they read 998.017 fF and 998.073 fF. At this seed A2's offset barely differs between the two levels, so the readings barely move, and the test shows chiefly that A1's offset, S1's charge and the units' mismatch drop out of a calibrated reading. The four transients take 17 s of CPU. A missing, doubled or unreadable level fails the test.
 
 
 channel_mismatch took 21 s of CPU over its 40 runs, measured by rerunning that run's decks with `/usr/bin/time`.

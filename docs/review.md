@@ -1,15 +1,15 @@
 # Design-review findings
 
-This is our table of the faults found in the plan, with the test or run that covers each and where it stands. The first review is the document "Design review of the plan" (findings R1 to R11 and its lesser points), and R12 to R17 are its section "Review of the op-amp, switch and channel steps". The second review came as a list of cases from a reading of the plan and the specification. A finding is built when its test or run exists and passes in CI; otherwise the step of the plan that builds it is named. Step numbers are those of the plan's order of work.
+This is our table of the faults found in the plan, with the test or run that covers each and where it stands. The first review is the document "Design review of the plan" (findings R1 to R11 and its lesser points), R12 to R17 are its section "Review of the op-amp, switch and channel steps", and R18 to R22 its section "Review of the op-amp repair, noise and op-amp layout steps". The second review came as a list of cases from a reading of the plan and the specification. A finding is built when its test or run exists and passes in CI; otherwise the step of the plan that builds it is named. Step numbers are those of the plan's order of work.
 
 ## First review
 
 | Finding | Covered by | State |
 |---|---|---|
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
-| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 81.3 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 75750 V/V against 77440 V/V, GBW 6.46 MHz against 5.81 MHz, phase margin 71.0 degrees against 77.7) | rows and prediction built on the schematic; the first stage alone gives 54.8 dB to 60.3 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
+| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 78.9 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 153950 V/V against 173340 V/V, GBW 6.57 MHz against 6.30 MHz, phase margin 69.0 degrees against 77.5) | rows and prediction built on the schematic; the first stage alone gives 62.6 dB to 68.2 dB at the hot corners, not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
-| R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0130 %, but inn falls to -0.334 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
+| R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0083 %, but inn falls to -0.331 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
 | R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain runs at VMID = 0.5 V at every corner | built on the schematic at all nine corners (2026-12-23) |
 | R6, noise injected at a shared vmid reads low | vpark port of its own, the static trnoise-against-.noise test and the injection-gain test in channel_noise | step 5 |
 | R7, switching noise transient too long | bench CPU times printed by CI, the long run at tt recorded in docs | step 5, timed in step 8 |
@@ -31,10 +31,32 @@ This is our table of the faults found in the plan, with the test or run that cov
 |---|---|---|
 | R12, the reset switch sets the reset loop's margin | S1's sweep from 300 Ohm to 3 MOhm in `leasizer reset-window` (docs/reset_window.txt, docs/switches.md), which chose the window 0.8 MOhm to 3.0 MOhm; the reset loop with the sized reset_switch in opamp_loop at both settings, every corner and level (least 68.13 degrees at ff_hot, 0.2 V, 3.135 V, from `signoff run signoff/channel.toml --only spec -v` on 2026-12-23); the noise estimate against sqrt(kT/Cf) in tests/reset_window.rs | built on the schematic; the extracted row waits for the op-amp layout |
 | R13, a 9 um unit reads every Cx 1.7 % high | tests/sizing.rs holds the side that the kit's area and edge terms give for 125 fF to the closed-form 9.0756 um, 9.08 um on the 10 nm step. `leasizer size` sizes the unit from its 125 fF target in design/channel.toml into design/sizes.toml, and tests/cunit.rs holds the committed cells/cunit.spice in ngspice at tt (125.122 fF) to the closed form within 0.1 % (docs/cells.md). channel_gain's cx_error_pct holds the four-unit feedback to 0.106 % at tt (`signoff run signoff/channel.toml -v`, 2026-12-23) | built on the schematic |
-| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0604 % and 0.175 %, 2026-12-23); tests/channel_seed.rs compares the method with one channel transient at seed 1 (0.006 % apart, against 0.05 %) |
+| R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0692 % and 0.147 % with the repaired op-amp, 2026-12-23); tests/channel_seed.rs compares the method with one channel transient at seed 1 (0.008 % apart, against 0.05 %) |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
-| R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd prints the current of each op-amp's ibias diode, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the probe names a device, so it moves to a labelled net when the channel is drawn |
-| R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; the aims hold at tt and 1.65 V (78 nV/rtHz, 19.2 nV/rtHz) and are missed at the NMOS end and at ss_hot (up to 124 nV/rtHz and 25.1 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 206 uV at the 0.5 pF setting, and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
+| R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd reads the current of each op-amp's ibias diode from a source, through an unpowered replica op-amp held at the level of the bias net, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the nets ib1 and ib2 must be labelled when the channel is drawn |
+| R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; with the repaired op-amp the aim at 1 kHz holds at tt and 1.65 V (94.6 nV/rtHz), the one at 1 MHz is missed there (20.9 nV/rtHz), and both are missed at the NMOS end and at ss_hot (up to 133.5 nV/rtHz and 28.8 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 222 uV at the 0.5 pF setting (at 1 MOhm, 206 uV before the repair), and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); the channel's noise in steps 4 and 5 |
+
+## Review of the op-amp repair, noise and op-amp layout steps
+
+| Finding | Covered by | State |
+|---|---|---|
+| R18, a noise row judged by a trnoise transient is a random draw | repeatable trrandom sources in channel_noise, held against .noise beside trnoise in the static check, and the spread over seeds recorded at tt and ff_hot | step 5 (noise:static_check in signoff/pending) |
+| R19, both settings at 32 cycles break the noise bench's budget | 32 cycles at the 0.5 pF setting and 16 at 1 pF, with channel_noise's CPU per corner printed in CI | step 5 |
+| R20, a matched-group check with a one-pitch tolerance | the centroid check at 10 nm with ABAB and moved-finger cases that must fail | step 6 (layout:check in signoff/pending) |
+| R21, a row read from a device vector voids every extracted run of its bench | channel_idd reads each op-amp's bias current from a source through an unpowered replica op-amp (it read 10.20713 uA against 10.20712 uA from the device vector at ff_cold), opamp_idd reads the op-amp's supply current from its vdd source, and no deck that signoff runs names a device vector (the device vectors of docs/opamp.md and docs/channel.md are scratch runs) | built on the schematic (2026-12-23); the extracted runs come with the layouts |
+| R22, S4 slowed until the hold remembers the last cycle | S4's sizing target holds its worst on-resistance with C3 at the slow corner within 10 us / ln(2.45 V / 30 uV), 401.9 kOhm, beside the settling bound (tests/switches.rs refuses the sized S4 against a bound of 340 kOhm and accepts it against 350 kOhm); channel_gain reads a static cycle after each step cycle against the one before it, and our own rows cx_recovery_order (every corner) and cx_recovery_order_slewing (ff_cold, a 2.05 V fall) hold the difference within 30 uV | built on the schematic: 16.5 uV at worst, at ss_cold after a 2.2 V fall, and 1.1 uV in the slewing case (`signoff run signoff/channel.toml -v`, 2026-12-23, docs/channel.md) |
+
+## Cases of the op-amp repair
+
+Five weaknesses of attempt 9 of the op-amp were found by simulating the op-amp and the channel outside the project, with decks of their own. Each is below with what covers it now. Before-and-after figures are in docs/opamp.md and docs/channel.md.
+
+| Case | Covered by | State |
+|---|---|---|
+| 1, the idle input pair's tail floats | a 0.5 uA idle current in the switch mirror (pidle); tests/opamp_dc.rs solves the follower at ss_cold and tt, at 0.2 V and 1.0 V, at three tolerances, with and without a shunt and from two .nodeset values, and holds v(ns) within 10 mV and the offset within 10 uV; the planted fault idle_tail_floating removes the idle current and must fail that test | built: the four cases pass (v(ns) spread 0.13 V to 0.55 V before, under 0.1 mV now); a fifth case at ss_cold and 1.65 V, added beside them, misses on the offset (20 uV, through ngspice's transient fallback) and is listed as miss:opamp_dc:ss_cold_1v65 |
+| 2, the floating tail gives the hold a memory, and gain_ratio depends on the solver's tolerance | channel_gain in both cycle orders with the row cx_recovery_order at every corner; the bench at reltol 1e-5 | built on the schematic; at ss_cold with cap_bcs, gain_ratio read 0.1823 % (3.3 V) and 0.2140 % (3.465 V) before, and 0.0057 % and 0.0068 % now (0.0054 % and 0.0073 % at reltol 1e-4), in scratch runs outside CI |
+| 3, a hold slewing through A2's hand-over stopped ngspice at ff_cold | the slewing case of channel_gain (slew = 1: VMID 0.4 V, a 1.028 V step, 998 fF at the 0.5 pF setting held at 2.45 V) with the rows gain_ratio_slewing, cx_recovery_calibrated_slewing, cx_recovery_order_slewing and cx_recovery_reltol at ff_cold | built on the schematic: it runs to the end, 0.0069 %, 0.0027 %, 1.1 uV and 0.0028 points between reltol 1e-5 and 1e-4 |
+| 4, the returned switch current does not match the NMOS pair's draw | the complement sinks (pcm, ncm, ncd, nda, ndb) with 20 uA top sources in place of the returned-current mirror; opamp_idd and our own row supply_current_flatness hold the op-amp's supply current over 0.2 V to 3.1 V within 15 % of its value at 1.65 V at every corner and supply | built on the schematic: 11.6 % at worst (ff_cold, 3.465 V), against 42.5 % to 43.5 % in scratch sweeps of attempt 9; the output PMOS's rest current rises from 34.1 uA to 55.4 uA over the range at tt, against 32.1 uA to 67.3 uA before |
+| 5, the follower's supply current peaks on a falling full-scale step | measured again and recorded in docs/opamp.md, with the reason | not removed: 514 uA at tt for 455 ns and 137 pC, against 433 uA, 445 ns and 117 pC before; the output-side summing branch is starved while the tail slews to one side, and no row covers it |
 
 ## Second review
 
