@@ -13,7 +13,7 @@ LEASIZER = target/release/leasizer
 # the reduced sweep behind the unit tests' tables in tests/cases/tables
 REDUCED = --corner tt --length 1 --length 1.5 --vds 0.1 --vds 0.8 --vsb 0 --vsb 1
 
-.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window views netlist gds test signoff clean
+.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist gds test signoff clean
 
 # tables, op-amp sizes (committed to design/), netlists (committed to cells/) and layouts
 all: tables size netlist gds
@@ -41,8 +41,10 @@ sizes-built: tables
 	$(LEASIZER) size --design $(DESIGN) --limits $(LIMITS) --tables build/tables --out build/sizes.toml
 
 # the reset loop's phase margin and frozen noise against S1's resistance (docs/switches.md)
-reset-window: $(LEASIZER)
+reset-window-built: $(LEASIZER)
 	$(LEASIZER) reset-window --limits $(LIMITS) --opamp cells/opamp.spice --out build/reset_window/window.txt
+
+reset-window: reset-window-built
 	cp build/reset_window/window.txt docs/reset_window.txt
 
 # gm/ID plots of docs/gmid.md, at tt
@@ -66,7 +68,7 @@ test: views tables
 	$(CARGO) test --release --locked
 	$(LEASIZER) check --design $(DESIGN) --sizes design/sizes.toml --gds build/gds
 
-signoff: views tables-reduced sizes-built
+signoff: views tables-reduced sizes-built reset-window-built
 	signoff run signoff/channel.toml
 
 clean:

@@ -13,7 +13,7 @@ Both commands set up what they need on a fresh machine of this project's kind. `
 
 ## Sign-off
 
-The project needs the command `signoff`, which is installed on the project's machines. `signoff run signoff/channel.toml` judges DRC, LVS, extraction, the specification rows, the committed netlists against the built ones and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, the list of what is unmet or not built yet.
+The project needs the command `signoff`, which is installed on the project's machines. `signoff run signoff/channel.toml` judges DRC, LVS, extraction, the specification rows, the committed netlists, sizes, test tables and reset-window study against the built ones, and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on signoff/pending, the list of what is unmet or not built yet.
 
 signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.ci/run) runs `make test`, builds every netlist, layout and table from source, runs `signoff run signoff/channel.toml` whole, prints signoff/pending and fails when signoff fails.
 

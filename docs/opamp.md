@@ -36,7 +36,7 @@ Every device is either sized on its own or scaled from another device of the sam
 | phase margin, highest gm | ff_cold, both pairs conducting (about 1.8 V) | 55 degrees, held with an output pair of 30 uA each at rest |
 | gain at the top input level | ff_hot, sf_hot at 3.1 V (3.3 V) and 2.935 V (3.135 V) | 2 um input pairs, 1.5 um cascodes and 5 um folding sources |
 
-Design review R2 asks the first stage alone for 76 dB, so that the loop gain holds at the top input level of the hot corners. This sizing does not reach it. tests/first_stage.rs measures the gain from the inputs to the gate of the output PMOS (p2b) with the loop closed at DC through 1 TH. With the complement sinks of attempt 10 (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-23) it gave 63.4 dB at ff_hot and 68.2 dB at sf_hot (3.1 V, 3.3 V), and 62.6 dB and 67.5 dB at 2.935 V and 3.135 V, against 55.4 dB, 60.3 dB, 54.8 dB and 59.8 dB before. The top nodes no longer lose the returned sources' output resistance, which were in triode there. The whole open-loop gain at these points is 91.3 dB to 96.9 dB, so open_loop_gain holds with over 20 dB in hand. The four cases stay listed misses (miss:first_stage rows of signoff/pending), and the test fails if a case is met and still listed, or missed and not listed.
+Design review R2 asks the first stage alone for 76 dB, so that the loop gain holds at the top input level of the hot corners. This sizing does not reach it. tests/first_stage.rs measures the gain from the inputs to the gate of the output PMOS (p2b) with the loop closed at DC through 1 TH. With the complement sinks of attempt 10 (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-23) it gave 63.4 dB at ff_hot and 68.2 dB at sf_hot (3.1 V, 3.3 V), and 62.6 dB and 67.5 dB at 2.935 V and 3.135 V, against 55.4 dB, 60.3 dB, 54.8 dB and 59.8 dB before. The top nodes are no longer loaded by the returned sources, which sat in triode there. The whole open-loop gain at these points is 91.3 dB to 96.9 dB, so open_loop_gain holds with over 20 dB in hand. The four cases stay listed misses (miss:first_stage rows of signoff/pending), and the test fails if a case is met and still listed, or missed and not listed.
 
 Three scratch attempts on attempt 8's netlist did not close the gap (first-stage gain at ff_hot, 3.1 V, from 55.1 dB):
 
