@@ -77,3 +77,5 @@ Of the 3.44 fF of the extracted cunit, 0.43 fF lies between the plates beside th
 In the extracted reset_switch, 68.4 fF of the 71.28 fF sits on capacitors that touch a net inside the resistor chain (summed from its extracted netlist). LVS compares the resistor sizes after merging the series segments, but not their bodies.
 
 `leasizer check` finds both rings of each switch closed and contacted.
+
+tests/cells.rs holds the bounding box of each drawn cell, and of each of its layers, to tests/cases/cell_extents.txt, to the nanometre. A legal change of a drawn rule value, such as a wider pSD enclosure, passes DRC and the ring check but moves a layer's box, so it fails that test until the file is renewed from the lines the test prints. The whole-cell lines agree with the areas above.
