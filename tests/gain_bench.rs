@@ -203,7 +203,7 @@ fn slow_hold_just_past_the_order_limit() {
     let order = figures.get("static_order_uv");
     assert_eq!(order.len(), 4, "{order:?}\n{}", figures.text);
     for (printed, value) in order.iter().zip(expected) {
-        assert!((printed - value).abs() < 0.5, "static_order_uv {printed} against {value} by hand");
+        assert!((printed - value).abs() < 0.5, "static_order_uv {printed} against {value} from the closed form");
     }
     assert!(order[3] > 30.0 && order[2] < 30.0, "{order:?}");
 }

@@ -45,7 +45,7 @@ With the parameter slew set to 1 the bench runs one more case: VMID = vpark = 0.
 | cx_recovery_order_slewing | static_order_uv | <= 30 uV |
 | cx_recovery_reltol | reltol_change_pct | <= 0.02 percentage points |
 
-tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal switches, capacitors of chosen value, an amplifier of gain 1e6) and compares every printed figure with its closed form within 0.003 percentage points. Offsets of 2.5 mV in both amplifiers leave every calibrated figure under 0.003 % and every static_order_uv under 1 uV. Four cases sit just past a limit and must print just past it: both feedback halves 1.05 % small (cx_error_pct 1.05 %), C2 0.42 % large (ratio_error_pct 0.21 %), a bent follower that calibrates 1.103 pF at 0.5 pF feedback 0.52 % high, and S4 at 447.5 kOhm, which keeps 31 uV of 1.103 pF's 2.206 V fall and 28 uV of 998 fF's, each within 0.5 uV of the hand figure. A transient that stops leaves its figures and inn's range unprinted, and operating points that fail in the two sensors' transients leave only the reference's figures. For the slewing case the test inserts an alter of the behavioural channel after the bench's change of solver setting, so that the second pass differs: C2 0.042 % larger moves both gain ratios by 0.021 points and reads just past the 0.02 bar, 0.038 % reads just inside, and C1 0.03 % larger in the sensor's run alone moves a calibrated reading most, which the bench then takes as the largest change.
+tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal switches, capacitors of chosen value, an amplifier of gain 1e6) and compares every printed figure with its closed form within 0.003 percentage points. Offsets of 2.5 mV in both amplifiers leave every calibrated figure under 0.003 % and every static_order_uv under 1 uV. Four cases sit just past a limit and must print just past it: both feedback halves 1.05 % small (cx_error_pct 1.05 %), C2 0.42 % large (ratio_error_pct 0.21 %), a bent follower that calibrates 1.103 pF at 0.5 pF feedback 0.52 % high, and S4 at 447.5 kOhm, which keeps 31 uV of 1.103 pF's 2.206 V fall and 28 uV of 998 fF's, each within 0.5 uV of its closed form. A transient that stops leaves its figures and inn's range unprinted, and operating points that fail in the two sensors' transients leave only the reference's figures. For the slewing case the test inserts an alter of the behavioural channel after the bench's change of solver setting, so that the second pass differs: C2 0.042 % larger moves both gain ratios by 0.021 points and reads just past the 0.02 bar, 0.038 % reads just inside, and C1 0.03 % larger in the sensor's run alone moves a calibrated reading most, which the bench then takes as the largest change.
 
 ### Results
 

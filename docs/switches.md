@@ -19,7 +19,7 @@ The rhigh segments follow the kit's model: the sheet resistance of the corner's 
 Each switch has its own target in design/channel.toml, and `leasizer size` writes the result into design/sizes.toml:
 
 - S2 and S3 are static in use, because FBSEL is a setting, so their charge is of no concern. Their on-resistance puts a pole with C2 into the feedback, and we keep it at 100 MHz or more, ten times a 10 MHz crossover. That asks for 3.18 kOhm at the worst point. Settling C2 to 0.01 % in 10 us would allow 1.45 MOhm, so the pole sets the size. The lengths are the minimum and the PMOS is twice the NMOS.
-- S4 must settle C3 (2 pF) to 0.01 % in the 10 us sample, which allows 543 kOhm. With the law's tolerance of 1.5 the worst point may be 362 kOhm. Its on-resistance with C3 also sets how much of A1's noise above a few hundred kHz is sampled, so S4 is made as slow as that allows. A gate made slow by its length (0.3 um and 0.6 um wide, 5 um long) reached 335 kOhm at its worst point but 33 kOhm at its best, and its channel holds 17.5 fC and 35.0 fC. Both devices' charge rises with the output level in the same sense, so about 5 mV/V would be injected onto C3, a 0.5 % gain error. A minimum gate with rhigh in series holds 1.7 fC and 1.5 fC, and spreads only 2.4 times. We therefore use the minimum gate and 13 segments of 5 um, centred on a log scale in a window of 140 kOhm to 362 kOhm. S4 may not be slowed past the hold's memory either (design review R22). In a falling cycle the hold comes down up to 2.45 V in the 10 us sample and may keep no more than 30 uV of the level before, so R C3 <= 10 us / ln(2.45 V / 30 uV) with C3 at its slow corner (2.2 pF), which allows 401.9 kOhm. The targets hold_step_v and hold_memory_v in design/channel.toml put that bound into S4's window beside the settling bound, and the sizing takes the lesser of the two, so no later change of the targets can slow S4 past it. Today the settling bound (362 kOhm) is the lesser, and the worst point is 346 kOhm. tests/switches.rs holds the bound to 401.9 kOhm by hand, takes the least of the settling, memory and own bounds in either order, refuses half a memory target or a memory above its step, and refuses the sized S4 (worst 346 kOhm over the nine corners) against a memory bound of 340 kOhm while it accepts it against 350 kOhm. channel_gain checks the memory itself (docs/channel.md).
+- S4 must settle C3 (2 pF) to 0.01 % in the 10 us sample, which allows 543 kOhm. With the law's tolerance of 1.5 the worst point may be 362 kOhm. Its on-resistance with C3 also sets how much of A1's noise above a few hundred kHz is sampled, so S4 is made as slow as that allows. A gate made slow by its length (0.3 um and 0.6 um wide, 5 um long) reached 335 kOhm at its worst point but 33 kOhm at its best, and its channel holds 17.5 fC and 35.0 fC. Both devices' charge rises with the output level in the same sense, so about 5 mV/V would be injected onto C3, a 0.5 % gain error. A minimum gate with rhigh in series holds 1.7 fC and 1.5 fC, and spreads only 2.4 times. We therefore use the minimum gate and 13 segments of 5 um, centred on a log scale in a window of 140 kOhm to 362 kOhm. S4 may not be slowed past the hold's memory either (design review R22). In a falling cycle the hold comes down up to 2.45 V in the 10 us sample and may keep no more than 30 uV of the level before, so R C3 <= 10 us / ln(2.45 V / 30 uV) with C3 at its slow corner (2.2 pF), which allows 401.9 kOhm. The targets hold_step_v and hold_memory_v in design/channel.toml put that bound into S4's window beside the settling bound, and the sizing takes the lesser of the two, so no later change of the targets can slow S4 past it. Today the settling bound (362 kOhm) is the lesser, and the worst point is 346 kOhm. tests/switches.rs holds the bound to the hand figure of 401.9 kOhm, takes the least of the settling, memory and own bounds in either order, refuses half a memory target or a memory above its step, and refuses the sized S4 (worst 346 kOhm over the nine corners) against a memory bound of 340 kOhm while it accepts it against 350 kOhm. channel_gain checks the memory itself (docs/channel.md).
 - S1 is a minimum gate with 16 segments of 30 um, centred in the reset window below.
 
 ## The reset window
