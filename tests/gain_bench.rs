@@ -255,14 +255,20 @@ fn operating_point_that_fails_leaves_no_reading_of_another_run() {
 /// Calibrated 998 fF at both settings, the reference's ratio and the sensor's, for the
 /// slewing case's 1.028 V step from VMID = 0.4 V.
 fn slewing_figures(model: &Model) -> [f64; 4] {
+    slewing_figures_apart(model, model)
+}
+
+/// The same with the reference's run on one model and the sensor's on another.
+fn slewing_figures_apart(reference_model: &Model, sensor_model: &Model) -> [f64; 4] {
     let percent = |ratio: f64| 100.0 * (ratio - 1.0).abs();
-    let reading = |sensor: f64, high: bool| model.reading_at(sensor, high, 0.4, 1.028);
+    let reference = |high: bool| reference_model.reading_at(REFERENCE_PF, high, 0.4, 1.028);
     let sensor = SENSORS_PF[0];
+    let reading = |high: bool| sensor_model.reading_at(sensor, high, 0.4, 1.028);
     [
-        percent(REFERENCE_PF * reading(sensor, false) / reading(REFERENCE_PF, false) / sensor),
-        percent(REFERENCE_PF * reading(sensor, true) / reading(REFERENCE_PF, true) / sensor),
-        percent(reading(REFERENCE_PF, false) / reading(REFERENCE_PF, true) / 2.0),
-        percent(reading(sensor, false) / reading(sensor, true) / 2.0),
+        percent(REFERENCE_PF * reading(false) / reference(false) / sensor),
+        percent(REFERENCE_PF * reading(true) / reference(true) / sensor),
+        percent(reference(false) / reference(true) / 2.0),
+        percent(reading(false) / reading(true) / 2.0),
     ]
 }
 
@@ -315,16 +321,8 @@ fn change_between_passes_just_past_its_limit_in_either_figure() {
         assert!(body.contains(sensors), "the bench has no sensor loop");
         body.replacen(sensors, &format!("if pass = 1\nalter @c.xdut.c1[capacitance] = {}\nend\n{sensors}", 0.5e-12 * 1.0003), 1)
     });
-    let percent = |ratio: f64| 100.0 * (ratio - 1.0).abs();
-    let sensor = SENSORS_PF[0];
     let (exact, wider) = (Model::exact(), Model { c1_pf: 0.5 * 1.0003, ..Model::exact() });
-    let reference = |high: bool| exact.reading_at(REFERENCE_PF, high, 0.4, 1.028);
-    let changed = [
-        percent(REFERENCE_PF * wider.reading_at(sensor, false, 0.4, 1.028) / reference(false) / sensor),
-        percent(REFERENCE_PF * wider.reading_at(sensor, true, 0.4, 1.028) / reference(true) / sensor),
-        percent(reference(false) / reference(true) / 2.0),
-        percent(wider.reading_at(sensor, false, 0.4, 1.028) / wider.reading_at(sensor, true, 0.4, 1.028) / 2.0),
-    ];
+    let changed = slewing_figures_apart(&exact, &wider);
     let changes: Vec<f64> = slewing_figures(&exact).iter().zip(changed).map(|(a, b)| (a - b).abs()).collect();
     let largest = changes.iter().copied().fold(0.0, f64::max);
     assert!(changes[0] == largest && changes[3] < largest && changes[2] < 1e-9, "{changes:?}");

@@ -29,14 +29,19 @@ fn figure(text: &str, name: &str, source: &str) -> Result<f64, String> {
     found.ok_or_else(|| format!("{source}: no {name}"))
 }
 
-/// Highest less lowest of the runs' values; no value at all is an error.
-fn spread(values: &[f64]) -> Result<f64, String> {
+/// Lowest and highest of the runs' values; no value at all is an error.
+fn extremes(values: &[f64]) -> Result<(f64, f64), String> {
     if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
         return Err("no values, or a value that is not a number".into());
     }
-    let highest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
     let lowest = values.iter().copied().fold(f64::INFINITY, f64::min);
-    Ok(highest - lowest)
+    let highest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    Ok((lowest, highest))
+}
+
+/// Highest less lowest.
+fn spread(values: &[f64]) -> Result<f64, String> {
+    extremes(values).map(|(lowest, highest)| highest - lowest)
 }
 
 /// Both spreads within their limits.
@@ -94,8 +99,9 @@ fn case(case: &str, corner: &str, vin: f64) {
             }
         }
     }
-    let (ns_spread, offset_spread) = (spread(&ns).unwrap(), spread(&offset).unwrap());
-    println!("{case}: v(ns) {:.4} V to {:.4} V, offset {:.2} uV to {:.2} uV", ns.iter().copied().fold(f64::INFINITY, f64::min), ns.iter().copied().fold(f64::NEG_INFINITY, f64::max), offset.iter().copied().fold(f64::INFINITY, f64::min) * 1e6, offset.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e6);
+    let ((ns_low, ns_high), (offset_low, offset_high)) = (extremes(&ns).unwrap(), extremes(&offset).unwrap());
+    let (ns_spread, offset_spread) = (ns_high - ns_low, offset_high - offset_low);
+    println!("{case}: v(ns) {ns_low:.4} V to {ns_high:.4} V, offset {:.2} uV to {:.2} uV", offset_low * 1e6, offset_high * 1e6);
     if steady(&ns, &offset).unwrap() {
         assert!(!listed(case), "{case}: v(ns) spreads {ns_spread:.2e} V and the offset {offset_spread:.2e} V, so miss:opamp_dc:{case} must leave signoff/pending");
     } else {
