@@ -13,7 +13,7 @@ LEASIZER = target/release/leasizer
 # the reduced sweep behind the unit tests' tables in tests/cases/tables
 REDUCED = --corner tt --length 1 --length 1.5 --vds 0.1 --vds 0.8 --vsb 0 --vsb 1
 
-.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist gds test signoff clean
+.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist gds test signoff noise-seeds noise-long clean
 
 # tables, op-amp sizes (committed to design/), netlists (committed to cells/) and layouts
 all: tables size netlist gds
@@ -70,6 +70,19 @@ test: views tables
 
 signoff: views tables-reduced sizes-built reset-window-built
 	signoff run signoff/channel.toml
+
+# channel_noise outside sign-off (docs/noise.md): five seeds at the 0.5 pF setting at tt and
+# ff_hot, four runs at a time, and one run of 256 cycles at tt
+noise-seeds:
+	mkdir -p build/noise
+	for corner in tt ff_hot; do for seed in 1 2 3 4 5; do echo $$corner $$seed 32 0; done; done \
+		| xargs -P 4 -n 4 benches/noise_by_hand.sh | sort > build/noise/seeds.txt
+	cat build/noise/seeds.txt
+
+noise-long:
+	mkdir -p build/noise
+	benches/noise_by_hand.sh tt 1 256 0 > build/noise/long.txt
+	cat build/noise/long.txt
 
 clean:
 	rm -rf build target

@@ -325,5 +325,8 @@ let inn_min = inn_lowest
 let inn_max = inn_highest
 print inn_min inn_max
 end
+
+* CPU time of every analysis, for CI's log
+rusage time
 .endc
 .end

@@ -186,5 +186,8 @@ print ratio_trnoise
 else
 echo "noise_static: the transient with trnoise did not finish"
 end
+
+* CPU time of every analysis, for CI's log
+rusage time
 .endc
 .end
