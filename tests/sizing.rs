@@ -69,6 +69,10 @@ fn garbled_or_missing_sizes_fail() {
     assert!(sizing::Sizes::parse(&text, "case").unwrap_err().contains("not valid"));
     let text = sized().write("case").replacen("ng = 1", "ng = 0", 1);
     assert!(sizing::Sizes::parse(&text, "case").unwrap_err().contains("no width, length or finger"));
+    let text = sized().write("case").replacen("decoupling_side_um", "decoupling_um", 1);
+    assert!(sizing::Sizes::parse(&text, "case").unwrap_err().contains("not valid"));
+    let text = sized().write("case").replacen("bpc = 25.77", "bpc = 75.01", 1);
+    assert!(sizing::Sizes::parse(&text, "case").unwrap_err().contains("decoupling capacitor on bpc"));
 }
 
 #[test]
@@ -96,6 +100,10 @@ gbw_hz = 6.0e6
 gbw_corner = "tt"
 input_pair = ["p1", "n1"]
 
+[opamp.decoupling]
+bpc = 1e-12
+bnc = 1e-12
+
 [opamp.devices]
 p1 = { kind = "pmos", current_ua = 10, length_um = 1, gm_id = 14.8 }
 p2 = { kind = "pmos", current_ua = 10, length_um = 1, mirror_of = "p1" }
@@ -121,6 +129,41 @@ fn targets_that_mirror_nothing_or_name_both_fail() {
     }
     assert!(sizing::parse_targets("kit = \"ihp-sg13g2\"\n", "case").unwrap_err().contains("no [opamp] targets"));
     assert!(sizing::parse_targets("[opamp]\ncorner = 3\n", "case").unwrap_err().contains("not valid"));
+}
+
+#[test]
+fn decoupling_side_matches_the_hand_figure() {
+    // 1.5 fF/um2 s^2 + 4 x 40 aF/um s = 1 pF gives s = (-0.16 + sqrt(0.0256 + 6000)) / 3 = 25.7666 um
+    let hand_um = 25.7666;
+    let sizes = sizing::size(&sizing::parse_targets(PAIRS, "case").unwrap(), UNIT, Path::new("tests/cases/tables")).unwrap();
+    assert_eq!(sizes.decoupling.keys().collect::<Vec<_>>(), ["bnc", "bpc"]);
+    for (node, side) in &sizes.decoupling {
+        let side_um = *side as f64 / 1000.0;
+        assert!((side_um / hand_um - 1.0).abs() < 1e-3, "{node}: {side_um} um against {hand_um} um");
+    }
+}
+
+#[test]
+fn garbled_or_missing_decoupling_targets_fail() {
+    let table = "[opamp.decoupling]\nbpc = 1e-12\nbnc = 1e-12\n";
+    let cases = [
+        (PAIRS.replacen(table, "", 1), "missing field `decoupling`"),
+        (PAIRS.replacen("bnc = 1e-12\n", "", 1), "missing field `bnc`"),
+        (PAIRS.replacen("bpc = 1e-12", "bpc = \"1 pF\"", 1), "not valid"),
+        (PAIRS.replacen("bpc = 1e-12", "bpc = 1e-12\nbp = 1e-12", 1), "unknown field `bp`"),
+    ];
+    for (case, words) in cases {
+        let error = sizing::parse_targets(&case, "case").unwrap_err();
+        assert!(error.contains(words), "'{error}' does not say '{words}'");
+    }
+
+    // no capacitance, or a square past MIM.g
+    let tables = Path::new("tests/cases/tables");
+    for (value, words) in [("0.0", "not a capacitance"), ("-1e-12", "not a capacitance"), ("nan", "not a capacitance"), ("10e-12", "outside MIM.f and MIM.g")] {
+        let case = PAIRS.replacen("bpc = 1e-12", &format!("bpc = {value}"), 1);
+        let error = sizing::size(&sizing::parse_targets(&case, "case").unwrap(), UNIT, tables).unwrap_err();
+        assert!(error.contains("bpc decoupling") && error.contains(words), "'{error}' does not say '{words}'");
+    }
 }
 
 #[test]
@@ -161,8 +204,12 @@ fn table_gm(targets: &sizing::Targets, name: &str) -> f64 {
 fn opamp_netlist_has_its_ports_and_kit_devices_only() {
     let circuit = netlist::opamp(&sized()).unwrap();
     assert_eq!(circuit.ports, ["inp", "inn", "out", "ibias", "vdd", "vss"]);
-    assert_eq!(circuit.devices.len(), 46);
+    assert_eq!(circuit.devices.len(), 48);
     let text = netlist::spice::write(&circuit, "case");
+
+    // cascode bias decoupling, bottom plates on the supplies
+    assert!(text.contains("\nXcbpc bpc vdd cap_cmim w=25.77u l=25.77u m=1\n"), "{text}");
+    assert!(text.contains("\nXcbnc bnc vss cap_cmim w=25.77u l=25.77u m=1\n"), "{text}");
     for line in text.lines().filter(|line| line.starts_with('X')) {
         let model = line.split_whitespace().find(|field| field.starts_with("sg13_hv_") || *field == "cap_cmim");
         assert!(model.is_some(), "{line} is no kit device");
@@ -182,4 +229,10 @@ fn opamp_netlist_refuses_missing_or_strange_devices() {
     let mut sizes = sized();
     sizes.devices.get_mut("po").unwrap().kind = sizing::Kind::Nmos;
     assert!(netlist::opamp(&sizes).unwrap_err().contains("wrong kind"));
+    let mut sizes = sized();
+    sizes.decoupling.remove("bnc");
+    assert!(netlist::opamp(&sizes).unwrap_err().contains("no decoupling capacitor on bnc"));
+    let mut sizes = sized();
+    sizes.decoupling.insert("nokit".into(), 25_770);
+    assert!(netlist::opamp(&sizes).unwrap_err().contains("nokit, which is no cascode bias node"));
 }

@@ -264,6 +264,26 @@ pub fn opamp(sizes: &crate::sizing::Sizes) -> Result<Circuit, String> {
             guard_ring: false,
         });
     }
+
+    // cascode bias decoupling, bottom plate on the supply
+    for (name, node, rail) in [
+        ("cbpc", "bpc", "vdd"), // PMOS cascode gates
+        ("cbnc", "bnc", "vss"), // NMOS cascode gates
+    ] {
+        let side = *sizes.decoupling.get(node).ok_or_else(|| format!("the sizes hold no decoupling capacitor on {node}"))?;
+        devices.push(Device {
+            name: name.into(),
+            kind: DeviceKind::Mim,
+            terminals: terminals(&[node, rail]),
+            width: side,
+            length: side,
+            fingers: 1,
+            guard_ring: false,
+        });
+    }
+    if let Some(extra) = sizes.decoupling.keys().find(|node| !matches!(node.as_str(), "bpc" | "bnc")) {
+        return Err(format!("the sizes decouple {extra}, which is no cascode bias node"));
+    }
     Ok(Circuit {
         name: "opamp".into(),
         ports: terminals(&["inp", "inn", "out", "ibias", "vdd", "vss"]),

@@ -13,11 +13,17 @@ pub const FREQUENCY_HZ: f64 = 1e6;
 /// Side in nm of the square unit of `farads`, refused where the square breaks a MIM rule
 /// or leaves no room for its TopMetal1 plate.
 pub fn side(farads: f64) -> Result<i32, String> {
+    square_side(farads, "unit")
+}
+
+/// Side in nm of a square cap_cmim of `farads`, sized and refused as the unit is. `what`
+/// names the capacitor in an error.
+pub fn square_side(farads: f64, what: &str) -> Result<i32, String> {
     if !farads.is_finite() || farads <= 0.0 {
-        return Err(format!("unit capacitance {farads:e} F is not a capacitance"));
+        return Err(format!("{what} capacitance {farads:e} F is not a capacitance"));
     }
     let side = mim_side(farads);
-    Cunit::new(side, side).map_err(|error| format!("a unit of {:.2} fF: {error}", farads * 1e15))?;
+    Cunit::new(side, side).map_err(|error| format!("a {what} of {:.2} fF: {error}", farads * 1e15))?;
     Ok(side)
 }
 

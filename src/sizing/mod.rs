@@ -3,7 +3,8 @@
 //! the sizing corner, or scaled from another device of the same length by the
 //! ratio of their currents, so that mirrors keep their ratios exactly. The two
 //! Miller capacitors are sized for the GBW target from the lower input-pair gm
-//! at the GBW corner, and the unit capacitor for its own target.
+//! at the GBW corner. The unit capacitor and the decoupling capacitors of the
+//! cascode bias nodes are squares sized for their own targets.
 
 pub mod cunit;
 pub mod predict;
@@ -62,7 +63,23 @@ pub struct Targets {
     pub gbw_corner: String,
     /// The input devices whose lower gm sets the GBW.
     pub input_pair: Vec<String>,
+    pub decoupling: Decoupling,
     pub devices: BTreeMap<String, DeviceTarget>,
+}
+
+/// Capacitance from each cascode bias node to its supply, F.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Decoupling {
+    pub bpc: f64,
+    pub bnc: f64,
+}
+
+impl Decoupling {
+    /// Each node with its capacitance.
+    pub fn nodes(&self) -> [(&'static str, f64); 2] {
+        [("bpc", self.bpc), ("bnc", self.bnc)]
+    }
 }
 
 #[derive(Deserialize)]
@@ -99,6 +116,8 @@ pub struct Sizes {
     pub devices: BTreeMap<String, DeviceSize>,
     /// Side of each square Miller capacitor, nm.
     pub miller_side: i32,
+    /// Side of the square decoupling capacitor of each cascode bias node, nm.
+    pub decoupling: BTreeMap<String, i32>,
     /// Each switch by its name in the design file.
     pub switches: BTreeMap<String, switches::Switch>,
     /// Predicted op-amp figures by condition, such as tt_1v65.
@@ -203,7 +222,20 @@ pub fn size(targets: &Targets, cunit_capacitance: f64, tables: &Path) -> Result<
         return Err("the [opamp] targets name no input_pair".into());
     }
     let each = gm_least / (2.0 * std::f64::consts::PI * targets.gbw_hz) / 2.0;
-    Ok(Sizes { cunit_side, devices, miller_side: mim_side(each), switches: BTreeMap::new(), predictions: BTreeMap::new() })
+
+    // cascode bias decoupling, squares sized as the unit is
+    let mut decoupling = BTreeMap::new();
+    for (node, farads) in targets.decoupling.nodes() {
+        decoupling.insert(node.to_string(), cunit::square_side(farads, &format!("{node} decoupling"))?);
+    }
+    Ok(Sizes {
+        cunit_side,
+        devices,
+        miller_side: mim_side(each),
+        decoupling,
+        switches: BTreeMap::new(),
+        predictions: BTreeMap::new(),
+    })
 }
 
 fn length(target: &DeviceTarget, name: &str) -> Result<i32, String> {
@@ -226,10 +258,12 @@ impl Sizes {
 
     /// The sizes file, opening with its generator line.
     pub fn write(&self, generator: &str) -> String {
+        let decoupling: Vec<String> = self.decoupling.iter().map(|(node, side)| format!("{node} = {}", um(*side))).collect();
         let mut text = format!(
-            "# {generator}\n[cunit]\nside_um = {}\n\n[opamp]\nmiller_side_um = {}\n\n[opamp.devices]\n",
+            "# {generator}\n[cunit]\nside_um = {}\n\n[opamp]\nmiller_side_um = {}\ndecoupling_side_um = {{ {} }}\n\n[opamp.devices]\n",
             um(self.cunit_side),
-            um(self.miller_side)
+            um(self.miller_side),
+            decoupling.join(", ")
         );
         for (name, device) in &self.devices {
             let kind = match device.kind {
@@ -331,6 +365,7 @@ impl Sizes {
         #[serde(deny_unknown_fields)]
         struct OpampFile {
             miller_side_um: f64,
+            decoupling_side_um: BTreeMap<String, f64>,
             devices: BTreeMap<String, DeviceFile>,
         }
         #[derive(Deserialize)]
@@ -345,6 +380,12 @@ impl Sizes {
         let nm = |value: f64| (value * 1000.0).round() as i32;
         let cunit_side = nm(file.cunit.side_um);
         Cunit::new(cunit_side, cunit_side).map_err(|error| format!("sizes {source}: {error}"))?;
+        let mut decoupling = BTreeMap::new();
+        for (node, side_um) in file.opamp.decoupling_side_um {
+            let side = nm(side_um);
+            Cunit::new(side, side).map_err(|error| format!("sizes {source}: decoupling capacitor on {node}: {error}"))?;
+            decoupling.insert(node, side);
+        }
         let mut devices = BTreeMap::new();
         for (name, device) in file.opamp.devices {
             if device.ng == 0 || device.w_um <= 0.0 || device.l_um <= 0.0 {
@@ -387,7 +428,7 @@ impl Sizes {
                 (key, predict::Recorded { corner: entry.corner, vdd: entry.vdd, vin: entry.vin, prediction })
             })
             .collect();
-        Ok(Sizes { cunit_side, devices, miller_side: nm(file.opamp.miller_side_um), switches, predictions })
+        Ok(Sizes { cunit_side, devices, miller_side: nm(file.opamp.miller_side_um), decoupling, switches, predictions })
     }
 }
 

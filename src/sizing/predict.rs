@@ -458,7 +458,9 @@ pub const WHITE_HZ: f64 = 1e6;
 
 /// The ngspice deck of the figures at a condition: the supply current at the operating
 /// point, the open-loop gain with the loop closed at DC through 1 TH, and the follower's
-/// input-referred noise. It writes figures.txt and spectrum.txt.
+/// input-referred noise. It writes figures.txt and spectrum.txt. The output starts at
+/// the input level, because ngspice's transient fallback sees the 1 TH as open and leaves
+/// the output at a rail.
 pub fn deck(condition: &Condition, opamp: &Path) -> String {
     format!(
         "* predicted op-amp figures against ngspice, {key}\n\
@@ -468,6 +470,7 @@ pub fn deck(condition: &Condition, opamp: &Path) -> String {
          vss vss 0 0\n\
          iref vdd ibias 10u\n\
          vin inp 0 dc {vin} ac 1\n\
+         .nodeset v(out)={vin}\n\
          xdut inp inn out ibias vdd vss opamp\n\
          cload out 0 {LOAD}\n\
          lbreak out inn 1e12\n\
