@@ -49,31 +49,31 @@ tests/gain_bench.rs runs the whole deck around a behavioural channel (ideal swit
 
 ### Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 10 of the op-amp, on the schematic (the channel has no layout yet). At tt:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 11 of the op-amp (attempt 10 with its cascode bias decoupled, docs/opamp.md), on the schematic (the channel has no layout yet). At tt:
 
 | Cx | cx_error_pct at 0.5 pF | cx_error_pct at 1 pF | cal_error_pct at 0.5 pF | cal_error_pct at 1 pF | ratio_error_pct |
 |---|---|---|---|---|---|
-| 0.5 pF | 0.1025 | 0.0957 | reference | reference | 0.0068 |
-| 998 fF | 0.0962 | 0.0983 | 0.0063 | 0.0026 | 0.0021 |
-| 1.103 pF | 0.0977 | 0.0970 | 0.0049 | 0.0013 | 0.0006 |
+| 0.5 pF | 0.1025 | 0.0956 | reference | reference | 0.0069 |
+| 998 fF | 0.0962 | 0.0983 | 0.0063 | 0.0027 | 0.0021 |
+| 1.103 pF | 0.0977 | 0.0970 | 0.0049 | 0.0014 | 0.0006 |
 
-cx_recovery holds with 0.103 % at worst against its 1 % row. Over all nine corners:
+cx_recovery holds with 0.103 % at worst against its 1 % row, as with attempt 10. Over all nine corners:
 
 | Corner | Worst cal_error_pct | Worst ratio_error_pct | Worst static_order_uv | inn_min | inn_max |
 |---|---|---|---|---|---|
-| tt | 0.0063 % | 0.0068 % | 0.1 uV | 0.4484 V | 0.5483 V |
+| tt | 0.0063 % | 0.0069 % | 0.1 uV | 0.4483 V | 0.5483 V |
 | ss_hot | 0.0103 % | 0.0091 % | 0.4 uV | 0.4415 V | 0.5550 V |
-| ss_cold | 0.0058 % | 0.0088 % | 16.5 uV | 0.4539 V | 0.5436 V |
-| ff_hot | 0.0198 % | 0.0251 % | 0.1 uV | 0.4428 V | 0.5522 V |
-| ff_cold | 0.0035 % | 0.0079 % | 0.3 uV | 0.4560 V | 0.5410 V |
-| sf_hot | 0.0101 % | 0.0113 % | 0.1 uV | 0.4426 V | 0.5533 V |
-| sf_cold | 0.0034 % | 0.0067 % | 0.3 uV | 0.4551 V | 0.5423 V |
-| fs_hot | 0.0076 % | 0.0079 % | 0.0 uV | 0.4423 V | 0.5542 V |
-| fs_cold | 0.0052 % | 0.0076 % | 0.3 uV | 0.4546 V | 0.5424 V |
+| ss_cold | 0.0060 % | 0.0091 % | 16.5 uV | 0.4539 V | 0.5436 V |
+| ff_hot | 0.0197 % | 0.0251 % | 0.3 uV | 0.4428 V | 0.5522 V |
+| ff_cold | 0.0042 % | 0.0080 % | 0.3 uV | 0.4560 V | 0.5410 V |
+| sf_hot | 0.0102 % | 0.0114 % | 0.1 uV | 0.4426 V | 0.5533 V |
+| sf_cold | 0.0035 % | 0.0067 % | 0.4 uV | 0.4551 V | 0.5423 V |
+| fs_hot | 0.0075 % | 0.0079 % | 0.0 uV | 0.4423 V | 0.5542 V |
+| fs_cold | 0.0052 % | 0.0074 % | 0.3 uV | 0.4546 V | 0.5424 V |
 
-cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0198 % and 0.0251 %, both at ff_hot, against 0.0569 % and 0.0637 % with attempt 9. inn stays between 0.441 V and 0.555 V. cx_recovery_order holds with 16.5 uV at worst, at ss_cold, where the four static_order_uv figures (7.4 uV, 3.6 uV, 14.9 uV and 16.5 uV) follow the falls before them (1 V, 0.5 V, 2.0 V and 2.2 V), about 7.5 uV a volt, as an RC memory of the hold does. exp(-10 us / RC) = 7.5e-6 gives RC = 0.85 us, or 386 kOhm with C3 at the slow MIM corner (2.2 pF), against S4's predicted worst of 346 kOhm over the corners, so A1's output and the switch's gate edges take the rest. At a 2.45 V fall that leaves about 18 uV, inside 30 uV. At every other corner it is under 0.5 uV.
+cx_recovery_calibrated (0.5 %) and gain_ratio (0.2 %) hold at every corner, at worst 0.0197 % and 0.0251 %, both at ff_hot, against 0.0198 % and 0.0251 % with attempt 10 and 0.0569 % and 0.0637 % with attempt 9. No figure of the table moved by more than 0.0007 percentage points or 0.2 uV from attempt 10's. inn stays between 0.441 V and 0.555 V. cx_recovery_order holds with 16.5 uV at worst, at ss_cold, where the four static_order_uv figures (7.4 uV, 3.5 uV, 14.8 uV and 16.5 uV) follow the falls before them (1 V, 0.5 V, 2.0 V and 2.2 V), about 7.5 uV a volt, as an RC memory of the hold does. exp(-10 us / RC) = 7.5e-6 gives RC = 0.85 us, or 386 kOhm with C3 at the slow MIM corner (2.2 pF), against S4's predicted worst of 346 kOhm over the corners, so A1's output and the switch's gate edges take the rest. At a 2.45 V fall that leaves about 18 uV, inside 30 uV. At every other corner it is under 0.5 uV.
 
-The slewing case at ff_cold read 0.0027 % calibrated, 0.0069 % gain ratio, 1.1 uV of memory and 0.0028 percentage points between the two solver settings. With attempt 9 it stopped with "timestep too small ... trouble with node ibias".
+The slewing case at ff_cold read 0.0028 % calibrated, 0.0071 % gain ratio, 0.5 uV of memory and 0.0063 percentage points between the two solver settings, against 0.0027 %, 0.0069 %, 1.1 uV and 0.0028 points with attempt 10. The change between solver settings more than doubled but keeps a third of its 0.02 bar. With attempt 9 it stopped with "timestep too small ... trouble with node ibias".
 
 The case of the op-amp repair that showed the memory, ss_cold with the fast MIM corner (cap_bcs), was run once outside CI (scratch decks on 2026-12-23, the bench as it was before with attempt 9, and the bench as it is with attempt 10):
 
@@ -86,7 +86,7 @@ The case of the op-amp repair that showed the memory, ss_cold with the fast MIM 
 
 tests/faults/cf_unit_short.patch is the netlist half of the fault. The netlister ties the bottom plate of the first C1 unit to its top plate, so the unit sits on inn alone and C1 is three units. The spec run simulates the committed cells/channel.spice, so the [[fault]] entry rebuilds it in the copy with `make netlist` before the row cx_recovery is run. The tiler's half comes with the feedback array's layout.
 
-The whole `signoff run signoff/channel.toml -v` of 2026-12-23 caught it: "caught by spec:cx_recovery/schematic: 33.20491 % (at most 1) at tt; 6 values from 14.175 to 33.205". Before the unit was sized to 125 fF the clean schematic missed cx_recovery, and signoff could not judge the fault ("spec:cx_recovery fails without the fault too, so it can catch nothing").
+The whole `signoff run signoff/channel.toml -v` of 2026-12-23 caught it: "caught by spec:cx_recovery/schematic: 33.20428 % (at most 1) at tt; 6 values from 14.174 to 33.204, 6 outside". Before the unit was sized to 125 fF the clean schematic missed cx_recovery, and signoff could not judge the fault ("spec:cx_recovery fails without the fault too, so it can catch nothing").
 ## INL bench
 
 benches/channel_inl.sp puts Cx = 1 pF between the drive and inn, 2 pF from inn to vss and 10 pF on out, with VMID = vpark = 0.2 V. The drive is a square wave of 1 V times the product of two bench sources, a DC level top and a staircase stair that counts down from 11 to 0 one step per cycle, divided by 11. A falling edge of height top times stair / 11 then raises gout by that step times Cx / Cf. The transients run with reltol = 1e-4 and a 100 ns maximum step, as the plan asks.
@@ -127,34 +127,34 @@ tests/channel_benches.rs runs the bench as it is around a behavioural channel: a
 
 ### Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 10 of the op-amp, on the schematic (the channel layout is not drawn yet):
+From `signoff run signoff/channel.toml -v` on 2026-12-23, the whole sign-off with attempt 11 of the op-amp (cascode bias decoupled), on the schematic (the channel layout is not drawn yet):
 
 | Corner | Gain, 0.5 pF | INL, 0.5 pF | Gain, 1 pF | INL, 1 pF | inn, lowest | inn, highest |
 |---|---|---|---|---|---|---|
-| tt | 1.9944 | 0.0047 % | 0.9970 | 0.0061 % | 0.126 V | 0.261 V |
-| ss_hot | 1.8148 | 0.0066 % | 0.9072 | 0.0048 % | 0.104 V | 0.278 V |
-| ss_cold | 1.8159 | 0.0064 % | 0.9076 | 0.0313 % | 0.128 V | 0.387 V |
-| ff_hot | 2.2096 | 0.0088 % | 1.1049 | 0.0095 % | 0.126 V | 0.260 V |
-| ff_cold | 2.2133 | 0.0081 % | 1.1064 | 0.0075 % | 0.145 V | 0.246 V |
-| sf_hot | 1.9929 | 0.0060 % | 0.9963 | 0.0057 % | 0.116 V | 0.268 V |
-| sf_cold | 1.9949 | 0.0117 % | 0.9973 | 0.0076 % | 0.138 V | 0.288 V |
-| fs_hot | 1.9935 | 0.0075 % | 0.9966 | 0.0076 % | 0.115 V | 0.270 V |
-| fs_cold | 1.9950 | 0.0063 % | 0.9972 | 0.0054 % | 0.137 V | 0.286 V |
+| tt | 1.9944 | 0.0095 % | 0.9970 | 0.0043 % | 0.126 V | 0.261 V |
+| ss_hot | 1.8148 | 0.0062 % | 0.9072 | 0.0063 % | 0.104 V | 0.278 V |
+| ss_cold | 1.8158 | 0.0074 % | 0.9076 | 0.0299 % | 0.128 V | 0.386 V |
+| ff_hot | 2.2096 | 0.0080 % | 1.1049 | 0.0085 % | 0.126 V | 0.260 V |
+| ff_cold | 2.2133 | 0.0110 % | 1.1064 | 0.0085 % | 0.145 V | 0.246 V |
+| sf_hot | 1.9929 | 0.0073 % | 0.9963 | 0.0070 % | 0.116 V | 0.268 V |
+| sf_cold | 1.9949 | 0.0097 % | 0.9972 | 0.0058 % | 0.138 V | 0.289 V |
+| fs_hot | 1.9935 | 0.0078 % | 0.9966 | 0.0097 % | 0.115 V | 0.270 V |
+| fs_cold | 1.9949 | 0.0058 % | 0.9972 | 0.0054 % | 0.137 V | 0.285 V |
 
-| Row | Bar | Worst | Where |
-|---|---|---|---|
-| inl | <= 0.1 % | 0.0313 % | ss_cold, 1 pF |
-| inl_inn_min | >= -0.1 V | 0.104 V | ss_hot |
-| inl_inn_max | <= 3.4 V | 0.387 V | ss_cold |
-| inl_stair_bottom | 0.18 V to 0.22 V | 0.1980 V to 0.2005 V | ff_hot and ff_cold |
-| inl_stair_top | 3.08 V to 3.12 V | 3.0994 V to 3.1006 V | ss_cold and ff_hot |
-| inl_fast_edge | <= 0.1 % | 0.0083 % | tt |
-| inl_fast_edge_inn_min | >= -0.1 V | -0.331 V, missed | tt |
-| inl_fast_edge_inn_max | <= 3.4 V | 0.661 V | tt |
+| Row | Bar | Worst | Where | Attempt 10 |
+|---|---|---|---|---|
+| inl | <= 0.1 % | 0.0299 % | ss_cold, 1 pF | 0.0313 % |
+| inl_inn_min | >= -0.1 V | 0.104 V | ss_hot | 0.104 V |
+| inl_inn_max | <= 3.4 V | 0.386 V | ss_cold | 0.387 V |
+| inl_stair_bottom | 0.18 V to 0.22 V | 0.1980 V to 0.2005 V | ff_hot and ff_cold | 0.1980 V to 0.2005 V |
+| inl_stair_top | 3.08 V to 3.12 V | 3.0995 V to 3.1007 V | ss_cold and ff_hot | 3.0994 V to 3.1006 V |
+| inl_fast_edge | <= 0.1 % | 0.0086 % | tt | 0.0083 % |
+| inl_fast_edge_inn_min | >= -0.1 V | -0.331 V, missed | tt | -0.331 V |
+| inl_fast_edge_inn_max | <= 3.4 V | 0.661 V | tt | 0.661 V |
 
-With attempt 9 the worst INL was 0.0240 %, also at ss_cold and 1 pF, and every other corner and setting read between 0.005 % and 0.018 %. The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setting), and the staircase set from it ends within 1 mV of 3.1 V everywhere. At tt the gain reads 0.3 % under the nominal Cx / Cf of 2 with the 125 fF unit, where the 9 um unit of the first runs read 1.5 % over. INL is under a quarter of the limit at every corner and setting. With the 9 um unit, rerunning the tt deck at reltol = 1e-5 and 1e-6 gave figures within about 0.002 % of those at 1e-4, so the bench's figures are converged to that level. This INL leaves out mismatch, which the goal inl_with_offset adds (see Mismatch below). Beside it, the follower's largest offset step over the 40 samples is 2.82 mV (sample 3, offset_step in docs/opamp.md).
+The attempt 10 column is the same command's run of 2026-12-23 before the decoupling. The INL of single corners and settings moved by up to 0.005 percentage points either way (tt at 0.5 pF from 0.0047 % to 0.0095 %), which is the size of the spread between corners and far under the row. With attempt 9 the worst INL was 0.0240 %, also at ss_cold and 1 pF, and every other corner and setting read between 0.005 % and 0.018 %. The gain follows the MIM corners (1.81 at ss and 2.21 at ff for the 0.5 pF setting), and the staircase set from it ends within 1 mV of 3.1 V everywhere. At tt the gain reads 0.3 % under the nominal Cx / Cf of 2 with the 125 fF unit, where the 9 um unit of the first runs read 1.5 % over. INL is under a quarter of the limit at every corner and setting. With the 9 um unit, rerunning the tt deck at reltol = 1e-5 and 1e-6 gave figures within about 0.002 % of those at 1e-4, so the bench's figures are converged to that level. This INL leaves out mismatch, which the goal inl_with_offset adds (see Mismatch below). Beside it, the follower's largest offset step over the 40 samples is 2.82 mV (sample 3, offset_step in docs/opamp.md).
 
-With 100 ns drive edges INL still holds (0.0083 % at worst), but inn falls to -0.331 V and rises to 0.661 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
+With 100 ns drive edges INL still holds (0.0086 % at worst), but inn falls to -0.331 V and rises to 0.661 V, and the inn row of the fast case fails. Design review R4 lost the feedback charge through S1's drain junction in such a dip. Here inn touches only S1's rhigh end, the MIM top plates of C1 and C2 and A1's gates, so no junction sits on inn. The nearest one, the drain of S1's gate behind its rhigh chain, fell only to -0.266 V in the 1 pF staircase, where inn reached its lowest (a scratch rerun of the fast deck with the 9 um unit that printed that node). The case stays listed (miss:channel_inl:fast_edge in signoff/pending), because the 1 us edge is what the channel is specified for.
 
 channel_inl took 435 s of CPU over its nine corner runs (43 s to 58 s each) and 49 s for the fast case, measured with the 125 fF unit by rerunning the decks of the spec run of 2026-12-23 with `/usr/bin/time`, under the 1.5 CPU-min of the plan's budget for one corner.
 
@@ -168,7 +168,7 @@ The locked row supply_current holds idd to 400 uA at 3.3 V and 3.465 V, every va
 
 ### Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 10 of the op-amp, on the schematic, idd in uA:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 11 of the op-amp, on the schematic, idd in uA. Every figure is the one of attempt 10, because the decoupling carries no DC current:
 
 | Corner | 0.2 V, 3.3 V | 1.65 V, 3.3 V | 3.1 V, 3.3 V | 0.2 V, 3.465 V | 1.65 V, 3.465 V | 3.1 V, 3.465 V |
 |---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ channel_idd took 42.8 s of CPU over its 18 runs (1.7 s to 3.0 s each), measured 
 
 ### Planted fault
 
-classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In the whole `signoff run signoff/channel.toml -v` of 2026-12-23, with attempt 10 of the op-amp, it was caught by spec:supply_current/schematic, with 519.5 uA at ff_cold, 3.465 V and all 54 values over 400 uA, while the same row passed on the unpatched copy (561.9 uA with attempt 9).
+classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In the whole `signoff run signoff/channel.toml -v` of 2026-12-23, with attempt 11 of the op-amp as with attempt 10, it was caught by spec:supply_current/schematic, with 519.5 uA at ff_cold, 3.465 V and all 54 values over 400 uA, while the same row passed on the unpatched copy (561.9 uA with attempt 9).
 
 ## Mismatch
 
@@ -208,14 +208,14 @@ With every reading taken against the static-drive reading, A1's offset and S1's 
 
 The deviation from the end-point line is linear in the points, so the INL with mismatch is at most the nominal INL plus inl_offset_pct. A calibrated error adds likewise to first order. Two goals of signoff/channel.toml hold those sums: inl_with_offset is the worst nominal INL over the nine corners plus the worst inl_offset_pct over the samples, held to 0.1 %, and calibrated_with_offset is the same for cx_recovery_calibrated, held to 0.5 %. Using the worst of each side over corners and samples makes both sums bounds, not estimates.
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 10 of the op-amp:
+From `signoff run signoff/channel.toml -v` on 2026-12-23, with attempt 11 of the op-amp, and the same command's run of that day with attempt 10:
 
-| Figure | Worst | Where | Goal | With attempt 9 |
-|---|---|---|---|---|
-| inl_offset_pct | 0.0379 % | tt, sample 3 | | 0.0364 %, sample 38 |
-| cal_offset_pct | 0.128 % | tt, sample 3 | | 0.118 %, sample 38 |
-| inl_with_offset | 0.0692 % | 0.0313 % + 0.0379 % | at most 0.1 %, met | 0.0604 % |
-| calibrated_with_offset | 0.147 % | 0.0198 % + 0.128 % | at most 0.5 %, met | 0.175 % |
+| Figure | Worst | Where | Goal | With attempt 10 | With attempt 9 |
+|---|---|---|---|---|---|
+| inl_offset_pct | 0.0379 % | tt, sample 3 | | 0.0379 % | 0.0364 %, sample 38 |
+| cal_offset_pct | 0.128 % | tt, sample 3 | | 0.128 % | 0.118 %, sample 38 |
+| inl_with_offset | 0.0678 % | 0.0299 % + 0.0379 % | at most 0.1 %, met | 0.0692 % | 0.0604 % |
+| calibrated_with_offset | 0.147 % | 0.0197 % + 0.128 % | at most 0.5 %, met | 0.147 % | 0.175 % |
 
 Sample 3 is the one whose offset steps by 2.82 mV between 0.2 V and 3.1 V (offset_step in docs/opamp.md). The two rows are stretch rows of our own and gate nothing, and the goals carry the bars. tests/offset_bench.rs runs the bench's control block around a behavioural follower whose offset steps by 2 mV at 2.0 V or by -1 mV at 1.0 V, and holds both figures to their closed forms within 1e-6 percentage points. A sweep that stops short of 3.1 V prints neither figure.
 

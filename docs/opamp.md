@@ -26,6 +26,36 @@ The summing stage has quiet current sources: the top PMOS sources (pa, pb) and t
 
 Miller capacitors cmp and cmn (cap_cmim, 33.32 um square, 1.67 pF each) run from the output to p1b and n1b, the sources of the output-side cascodes. Their bottom plates (Metal5) are on the output, the low-impedance side.
 
+## Cascode bias decoupling
+
+The cascode gate nodes bpc and bnc are each set by one diode carrying 2.5 uA (bpcd fed by bm2, bncd fed by bm3), so each sits at about 100 kOhm with only the cascode gates on it. Undecoupled, the thermal noise of those four devices lands on the cascode gates. Because the Miller capacitors hold the cascode sources to the output at high frequency, a cascode gate then acts as a common-source input into the output gates, outside the main loop, and near 40 MHz a volt on bnc gave 1.2 V at the output. The floating gates also put a notch near 35 MHz and a lightly damped hump near 48 MHz into the loop, which raised the follower's output noise most between 10 MHz and 100 MHz.
+
+We therefore decouple both nodes to their own supply with a cap_cmim each: cbpc from bpc to vdd and cbnc from bnc to vss, with the bottom plate (the second terminal) on the supply. The target is 1 pF each, given in the [opamp.decoupling] table of design/channel.toml. `leasizer size` turns it into a square side from the kit's area and edge terms exactly as it sizes the unit capacitor, 25.77 um (1.0003 pF at tt), and writes it into design/sizes.toml as decoupling_side_um. tests/sizing.rs holds the side to the hand figure of 25.7666 um within 0.1 % and refuses a missing, garbled or unknown target, and a capacitance that is no capacitance or whose square breaks MIM.g.
+
+The follower's output noise at 2.5 V in, before and after, comes from scratch .noise decks on 2026-12-23 (the committed cells/opamp.spice of attempt 10 and the new one, the input on an ideal source, inn on out, 10 pF on out, 10 uA into ibias, reltol 1e-4, `noise v(out) vin dec 50 1 100meg`). The figures are the square root of the integrated squared density, and ngspice's own onoise_total agrees within 1 uV. Every run kept v(out) within 1 mV of its input and needed no transient fallback.
+
+| Corner | 10 MHz to 100 MHz, before | 10 MHz to 100 MHz, after | 1 Hz to 100 MHz, before | 1 Hz to 100 MHz, after | Peak density, before | Peak density, after |
+|---|---|---|---|---|---|---|
+| tt | 347.5 uV | 158.7 uV | 356.4 uV | 168.5 uV | 77.7 nV/rtHz at 47.9 MHz | 28.8 nV/rtHz at 50.1 MHz |
+| ff_hot | 338.4 uV | 161.9 uV | 350.1 uV | 175.1 uV | 80.2 nV/rtHz at 43.7 MHz | 28.3 nV/rtHz at 45.7 MHz |
+| ss_hot | 372.4 uV | 170.1 uV | 384.9 uV | 181.9 uV | 92.3 nV/rtHz at 41.7 MHz | 34.2 nV/rtHz at 45.7 MHz |
+
+The decoupling costs a little GBW and loop margin. In the whole `signoff run signoff/channel.toml -v` of 2026-12-23 every binding row still holds. The rows that moved are below, against the same command's run of 2026-12-23 on attempt 10. Every other op-amp row (open_loop_gain, open_loop_gain_supply, supply_current_flatness, noise_1k, offset_3sigma, offset_systematic, offset_step, psrr, psrr_levels) kept its worst figure within the last printed digit.
+
+| Row | Limit | Attempt 10 | With decoupling | Where |
+|---|---|---|---|---|
+| gbw | >= 5 MHz | 5.671 MHz | 5.607 MHz | ss_hot, 0.2 V |
+| gbw_supply | >= 5 MHz | 5.668 MHz | 5.603 MHz | ss_hot, 0.2 V, 3.135 V |
+| gbw_sweep | >= 5 MHz | 5.671 MHz | 5.607 MHz | ss_hot, 0.2 V |
+| phase_margin | >= 55 deg | 68.12 deg | 65.49 deg | ff_hot, 1.65 V (follower) |
+| phase_margin_supply | >= 55 deg | 68.07 deg | 65.47 deg | ff_hot, 1.65 V, 3.135 V (follower) |
+| phase_margin_sweep | >= 55 deg | 64.82 deg | 63.75 deg | ff_cold, 1.8 V (follower) |
+| noise_1m (stretch) | <= 20 nV/rtHz | 28.8 nV/rtHz | 28.3 nV/rtHz | ss_hot, 0.2 V |
+
+The follower's margin at ff_hot and 1.65 V fell by 2.6 degrees, and its GBW at ss_hot and 0.2 V by 1.1 %, both well inside their rows. The channel rows moved by little (docs/channel.md). The scratch study that found the cause also showed that shorter NMOS cascodes take off a further quarter of the band noise. That is left for a later step, because it takes headroom from the bottom mirror.
+
+Adding the two MIM capacitors made ngspice's operating point in tests/predictions.rs fail at tt and 1.65 V, through gmin and source stepping, although they carry no DC current. With ideal capacitors in their place the solve converged, and with 55 mOhm in series, as in the kit's cap_cmim, it failed again (scratch decks on 2026-12-23). The transient fallback then saw the 1 TH of the DC loop as open and left the output at the rail. That deck now starts the output at the input level with a .nodeset, as opamp_loop and opamp_psrr already do.
+
 ## Sizing
 
 Every device is either sized on its own or scaled from another device of the same length by the ratio of their currents, so that mirrors keep their ratios exactly. A device sized on its own gets W = I / (ID/W) from the tt table at its target gm/ID, with VDS = 0.8 V and VSB = 0 V, split into fingers of at most 10 um, the widest that the kit's models hold. The two Miller capacitors share C = gm / (2 pi GBW) with the lower of the two input pairs' gm at ss_hot, the slowest corner, and a GBW target of 6 MHz, 20 % over the row.
@@ -56,19 +86,19 @@ The sizing reads the tables' gate capacitance with its overlaps (gate-source and
 
 The gain is gm_in times the resistance into the output gates times the output stage's gain. Each gate sees a cascode over its folding node, and the floating pair joins the two gates. Its PMOS and NMOS have different gm, so the two gates do not move alike (at tt the PMOS gate moves 2.7 dB more than the NMOS gate in ngspice), and the model solves the two gate nodes together. The GBW is gm_in over 2 pi times both Miller capacitors, with the corner's MIM section. The phase margin takes the output pole at gm_out over 2 pi times the 10 pF load. The white noise counts the drain noise of the input pairs, the top and bottom sources and the complement sinks, referred to the input by gm_in. The 1/f corner is where their flicker noise, each device with its own frequency exponent, meets the white. The supply current adds every branch from vdd, the 10 uA reference included.
 
-tests/predictions.rs runs ngspice on cells/opamp.spice at both conditions: an operating point for the supply current, an ac analysis with the loop closed at DC through 1 TH for the open-loop gain, GBW and phase margin, and .noise of the follower for the input-referred density. The white density is the density at 1 MHz, and the 1/f corner is the lowest frequency at which the density falls to sqrt(2) times that. Each prediction must lie within a factor of 1.5 of ngspice, or be listed as a miss:predictions:CASE row. From `cargo test --release --locked --test predictions -- --nocapture` on 2026-12-23, with the complement sinks of attempt 10:
+tests/predictions.rs runs ngspice on cells/opamp.spice at both conditions: an operating point for the supply current, an ac analysis with the loop closed at DC through 1 TH for the open-loop gain, GBW and phase margin, and .noise of the follower for the input-referred density. The white density is the density at 1 MHz, and the 1/f corner is the lowest frequency at which the density falls to sqrt(2) times that. Each prediction must lie within a factor of 1.5 of ngspice, or be listed as a miss:predictions:CASE row. From `cargo test --release --locked --test predictions -- --nocapture` on 2026-12-23, with the cascode bias decoupled (attempt 11), and the ngspice figures of attempt 10 from the same test:
 
-| Condition | Figure | Predicted | ngspice | Ratio |
-|---|---|---|---|---|
-| tt, 1.65 V | open-loop gain | 93162 V/V (99.4 dB) | 117320 V/V (101.4 dB) | 0.794 |
-| tt, 1.65 V | GBW | 8.244 MHz | 8.414 MHz | 0.980 |
-| tt, 1.65 V | phase margin | 68.8 deg | 77.1 deg | 0.892 |
-| tt, 1.65 V | white noise | 20.0 nV/rtHz | 20.9 nV/rtHz | 0.957 |
-| tt, 1.65 V | 1/f corner | 17.8 kHz | 16.8 kHz | 1.062 |
-| tt, 1.65 V | supply current | 144.7 uA | 147.6 uA | 0.981 |
-| ss_hot, 3.1 V | open-loop gain | 153950 V/V (103.7 dB) | 173340 V/V (104.8 dB) | 0.888 |
-| ss_hot, 3.1 V | GBW | 6.567 MHz | 6.297 MHz | 1.043 |
-| ss_hot, 3.1 V | phase margin | 69.0 deg | 77.5 deg | 0.891 |
+| Condition | Figure | Predicted | ngspice | Ratio | ngspice, attempt 10 |
+|---|---|---|---|---|---|
+| tt, 1.65 V | open-loop gain | 93162 V/V (99.4 dB) | 117320 V/V (101.4 dB) | 0.794 | 117320 V/V |
+| tt, 1.65 V | GBW | 8.244 MHz | 8.274 MHz | 0.996 | 8.414 MHz |
+| tt, 1.65 V | phase margin | 68.8 deg | 75.9 deg | 0.906 | 77.1 deg |
+| tt, 1.65 V | white noise | 20.0 nV/rtHz | 20.7 nV/rtHz | 0.965 | 20.9 nV/rtHz |
+| tt, 1.65 V | 1/f corner | 17.8 kHz | 17.3 kHz | 1.031 | 16.8 kHz |
+| tt, 1.65 V | supply current | 144.7 uA | 147.6 uA | 0.981 | 147.6 uA |
+| ss_hot, 3.1 V | open-loop gain | 153950 V/V (103.7 dB) | 173360 V/V (104.8 dB) | 0.888 | 173340 V/V |
+| ss_hot, 3.1 V | GBW | 6.567 MHz | 6.513 MHz | 1.008 | 6.297 MHz |
+| ss_hot, 3.1 V | phase margin | 69.0 deg | 74.7 deg | 0.924 | 77.5 deg |
 
 Every prediction holds, so no miss is listed. The phase margin reads low, because the Miller capacitors go to the cascodes' sources and push the output pole up, which the single-pole estimate leaves out. The output pair's rest current is read from the tables at VSD = 1.65 V at most, so the model misses the rise at 3.1 V, where the output PMOS has only 0.2 V across it (see "Supply current" below). Before attempt 10 the same test gave 87870 V/V, 7.954 MHz, 69.1 degrees, 18.3 nV/rtHz, 14.1 kHz and 121.1 uA at tt, against 99242 V/V, 7.953 MHz, 78.0 degrees, 19.2 nV/rtHz, 13.1 kHz and 121.1 uA in ngspice.
 
@@ -150,64 +180,64 @@ The repair does not remove it, and the peak is higher. The cause is in the summi
 
 ## Results
 
-From `signoff run signoff/channel.toml -v` on 2026-12-23, with the complement sinks and the idle current of attempt 10, on the schematic (the layout is not drawn yet):
+From `signoff run signoff/channel.toml -v` on 2026-12-23, with the cascode bias decoupled (attempt 11), on the schematic (the layout is not drawn yet). The column of attempt 10 is the same command's run of 2026-12-23 before the decoupling, and the column before the repair is attempt 9's.
 
-| Row | Limit | Worst | Where | Before the repair |
-|---|---|---|---|---|
-| open_loop_gain | >= 70 dB | 78.90 dB | ff_hot, 0.2 V | 81.31 dB |
-| open_loop_gain_supply | >= 70 dB | 78.87 dB | ff_hot, 0.2 V, 3.135 V | 81.26 dB |
-| gbw | >= 5 MHz | 5.671 MHz | ss_hot, 0.2 V | 5.606 MHz |
-| gbw_supply | >= 5 MHz | 5.668 MHz | ss_hot, 0.2 V, 3.135 V | 5.605 MHz |
-| phase_margin | >= 55 deg | 68.12 deg | ff_hot, 1.65 V (follower) | 68.15 deg |
-| phase_margin_supply | >= 55 deg | 68.07 deg | ff_hot, 1.65 V, 3.135 V (follower) | 68.13 deg |
-| gbw_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 5 MHz | 5.671 MHz | ss_hot, 0.2 V | 5.580 MHz |
-| phase_margin_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 55 deg | 64.82 deg | ff_cold, 1.8 V (follower) | 65.91 deg |
-| supply_current_flatness (own) | <= 15 % | 11.6 % | ff_cold, 3.465 V | not run (43.5 % in a scratch sweep) |
-| noise_1k (stretch) | <= 100 nV/rtHz | 133.5 nV/rtHz, 12 of 27 points over | ss_hot, 0.2 V | 123.8 nV/rtHz, 7 over |
-| noise_1m (stretch) | <= 20 nV/rtHz | 28.8 nV/rtHz, 14 of 27 points over | ss_hot, 0.2 V | 25.1 nV/rtHz, 12 over |
+| Row | Limit | Worst | Where | Attempt 10 | Before the repair |
+|---|---|---|---|---|---|
+| open_loop_gain | >= 70 dB | 78.90 dB | ff_hot, 0.2 V | 78.90 dB | 81.31 dB |
+| open_loop_gain_supply | >= 70 dB | 78.86 dB | ff_hot, 0.2 V, 3.135 V | 78.87 dB | 81.26 dB |
+| gbw | >= 5 MHz | 5.607 MHz | ss_hot, 0.2 V | 5.671 MHz | 5.606 MHz |
+| gbw_supply | >= 5 MHz | 5.603 MHz | ss_hot, 0.2 V, 3.135 V | 5.668 MHz | 5.605 MHz |
+| phase_margin | >= 55 deg | 65.49 deg | ff_hot, 1.65 V (follower) | 68.12 deg | 68.15 deg |
+| phase_margin_supply | >= 55 deg | 65.47 deg | ff_hot, 1.65 V, 3.135 V (follower) | 68.07 deg | 68.13 deg |
+| gbw_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 5 MHz | 5.607 MHz | ss_hot, 0.2 V | 5.671 MHz | 5.580 MHz |
+| phase_margin_sweep (ff_cold, ss_hot, 0.2 V to 3.1 V) | >= 55 deg | 63.75 deg | ff_cold, 1.8 V (follower) | 64.82 deg | 65.91 deg |
+| supply_current_flatness (own) | <= 15 % | 11.6 % | ff_cold, 3.465 V | 11.6 % | not run (43.5 % in a scratch sweep) |
+| noise_1k (stretch) | <= 100 nV/rtHz | 133.5 nV/rtHz, 12 of 27 points over | ss_hot, 0.2 V | 133.5 nV/rtHz, 12 over | 123.8 nV/rtHz, 7 over |
+| noise_1m (stretch) | <= 20 nV/rtHz | 28.3 nV/rtHz, 14 of 27 points over | ss_hot, 0.2 V | 28.8 nV/rtHz, 14 over | 25.1 nV/rtHz, 12 over |
 
 The least margin of each loop over all 137 runs of that spec run, read from their logs:
 
-| Loop | Least margin | Where | Most | Before the repair |
-|---|---|---|---|---|
-| follower | 64.82 deg | ff_cold, 1.8 V | 81.96 deg | 65.91 deg |
-| charge amplifier | 84.54 deg | ff_cold, 1.8 V | 88.12 deg | 84.50 deg |
-| reset, 0.5 pF | 68.35 deg | ff_hot, 0.2 V, 3.135 V | 80.03 deg | 68.13 deg |
-| reset, 1 pF | 81.01 deg | ff_hot, 2.935 V, 3.135 V | 85.74 deg | 81.26 deg |
+| Loop | Least margin | Where | Most | Attempt 10 | Before the repair |
+|---|---|---|---|---|---|
+| follower | 63.75 deg | ff_cold, 1.8 V | 80.61 deg | 64.82 deg | 65.91 deg |
+| charge amplifier | 84.51 deg | ff_cold, 1.8 V | 88.13 deg | 84.54 deg | 84.50 deg |
+| reset, 0.5 pF | 68.37 deg | ff_hot, 0.2 V, 3.135 V | 80.06 deg | 68.35 deg | 68.13 deg |
+| reset, 1 pF | 81.09 deg | ff_hot, 2.935 V, 3.135 V | 85.76 deg | 81.01 deg | 81.26 deg |
 
 The open-loop gain's worst point is still ff_hot at 0.2 V, 2.4 dB under attempt 9's. At the top level the gain rose by 7 dB (ss_hot, 3.1 V, tests/predictions.rs), where attempt 9's returned sources sat in triode on the top nodes.
 
 The charge-amplifier loop keeps 84 to 88 degrees everywhere, because its feedback factor is 0.29. The reset loop at 0.5 pF is weakest where S1 is least, at ff_hot and 0.2 V (docs/switches.md). Before the repair opamp_loop took 351 s of CPU over its 137 runs (2.6 s each) with the four loops, measured by rerunning a spec run's decks with `/usr/bin/time`, against 218 s before the reset loops joined it.
 
-The noise aims hold at tt and 1.65 V at 1 kHz (94.6 nV/rtHz) and are missed there at 1 MHz (20.9 nV/rtHz, 19.2 nV/rtHz before the repair), at the NMOS end and at ss_hot. The top sources now carry twice the current and the complement sinks add their own drain noise where the PMOS pair conducts, and the predicted white density, which counts both, rose from 18.3 nV/rtHz to 20.0 nV/rtHz at tt. A quieter second sizing for A1 is left to the noise step, which will show whether the channel needs it.
+The noise aims hold at tt and 1.65 V at 1 kHz (94.6 nV/rtHz) and are missed there at 1 MHz (20.7 nV/rtHz, against 20.9 nV/rtHz with attempt 10 and 19.2 nV/rtHz before the repair), at the NMOS end and at ss_hot. The top sources now carry twice the current and the complement sinks add their own drain noise where the PMOS pair conducts, and the predicted white density, which counts both, rose from 18.3 nV/rtHz to 20.0 nV/rtHz at tt. A quieter second sizing for A1 is left to the noise step, which will show whether the channel needs it.
 
 The offset and supply-rejection rows come from the same run. All five are stretch rows and gate nothing.
 
-| Row | Bar | Figure | Where | State | Before the repair |
-|---|---|---|---|---|---|
-| offset_3sigma | 3 sigma about the mean within 3 mV | -2.67 mV to +3.04 mV (mean +0.18 mV, sigma 0.95 mV) | tt, 40 samples | missed | -2.37 mV to +2.01 mV (sigma 0.73 mV), met |
-| offset_systematic (own) | within 1 mV either way | -0.155 mV | tt, no mismatch | met | -0.193 mV |
-| offset_step (own) | <= 2 mV in every sample | 2.82 mV, 5 of 40 samples over | tt, sample 3 | missed | 2.42 mV, 1 over |
-| psrr | >= 60 dB | 80.99 dB | ff_hot, 1.65 V | met | 80.73 dB |
-| psrr_levels (own) | >= 60 dB | 77.52 dB | ff_hot, 3.1 V | met | 80.09 dB |
+| Row | Bar | Figure | Where | State | Attempt 10 | Before the repair |
+|---|---|---|---|---|---|---|
+| offset_3sigma | 3 sigma about the mean within 3 mV | -2.67 mV to +3.04 mV (mean +0.18 mV, sigma 0.95 mV) | tt, 40 samples | missed | -2.67 mV to +3.04 mV | -2.37 mV to +2.01 mV (sigma 0.73 mV), met |
+| offset_systematic (own) | within 1 mV either way | -0.155 mV | tt, no mismatch | met | -0.155 mV | -0.193 mV |
+| offset_step (own) | <= 2 mV in every sample | 2.82 mV, 5 of 40 samples over | tt, sample 3 | missed | 2.82 mV, 5 over | 2.42 mV, 1 over |
+| psrr | >= 60 dB | 80.99 dB | ff_hot, 1.65 V | met | 80.99 dB | 80.73 dB |
+| psrr_levels (own) | >= 60 dB | 77.52 dB | ff_hot, 3.1 V | met | 77.52 dB | 80.09 dB |
 
 Signoff's table gives +3.04 mV as the worst of offset_3sigma, the upper end of mean plus or minus 3 sigma, and -2.67 mV as its least. The offset's spread grew by a third. The complement sinks (5.22 um by 5 um, 10 uA each where the PMOS pair conducts) and the top sources, now at 20 uA, put their current mismatch into the top nodes, where it counts against the input pair's gm like an input offset. At 5 um, the longest length of the tables, a wider sink trades little mismatch for more noise: at gm/ID 8 the sinks' current mismatch falls from about 0.62 % to 0.53 % while their drain noise nearly doubles (table lookups at tt and L = 5 um, with the kit's NMOS threshold mismatch of 7 mV um). The stretch row is left missed and written here.
 
 Sample 3 reads +1.29 mV at 0.2 V, +0.76 mV at 1.65 V and -1.53 mV at 3.1 V, so its step lies between the two input pairs, as sample 38's did before.
 
-PSRR at 1 kHz over every corner and level of the same run (psrr at 1.65 V, psrr_levels at 0.2 V and 3.1 V):
+PSRR at 1 kHz over every corner and level of the same run (psrr at 1.65 V, psrr_levels at 0.2 V and 3.1 V). Against attempt 10 no figure moved by more than 0.35 dB, the most at ff_cold and 1.65 V (85.98 dB before):
 
 | Corner | 0.2 V | 1.65 V | 3.1 V |
 |---|---|---|---|
-| tt | 81.87 dB | 83.29 dB | 84.21 dB |
+| tt | 81.87 dB | 83.33 dB | 84.21 dB |
 | ss_hot | 80.03 dB | 81.04 dB | 82.18 dB |
-| ss_cold | 82.68 dB | 83.39 dB | 84.41 dB |
+| ss_cold | 82.68 dB | 83.33 dB | 84.42 dB |
 | ff_hot | 78.73 dB | 80.99 dB | 77.52 dB |
-| ff_cold | 83.84 dB | 85.98 dB | 86.19 dB |
+| ff_cold | 83.84 dB | 85.63 dB | 86.19 dB |
 | sf_hot | 80.23 dB | 81.46 dB | 80.54 dB |
-| sf_cold | 83.55 dB | 84.27 dB | 85.35 dB |
+| sf_cold | 83.55 dB | 84.35 dB | 85.33 dB |
 | fs_hot | 80.10 dB | 82.90 dB | 82.59 dB |
-| fs_cold | 83.30 dB | 84.57 dB | 85.49 dB |
+| fs_cold | 83.30 dB | 84.57 dB | 85.53 dB |
 
 The rejection follows the loop gain. Before the repair, a scratch run of the bench at tt and 1.65 V gave 96.3 dB at 10 Hz, 83.2 dB at 1 kHz, 63.4 dB at 10 kHz and 23.4 dB at 1 MHz, so it falls by 20 dB a decade from a few hundred hertz on.
 
@@ -215,7 +245,7 @@ Before the repair, rerunning a spec run's decks with `/usr/bin/time` gave opamp_
 
 ## Sizing attempts
 
-Attempts 1 to 8 were scratch runs of a hand netlist of this topology with the same loop bench, over the 9 corners at 3.3 V (0.2 V, 1.65 V, 3.1 V) and at 3.135 V and 3.465 V (0.2 V, 1.65 V, 2.935 V), and from attempt 3 on the 0.1 V sweep at ff_cold and ss_hot. Attempts 9 and 10 are netlists that leasizer writes from the tables, and attempt 10 is the one in cells/opamp.spice now. The supply current is of one op-amp with its 10 uA reference.
+Attempts 1 to 8 were scratch runs of a hand netlist of this topology with the same loop bench, over the 9 corners at 3.3 V (0.2 V, 1.65 V, 3.1 V) and at 3.135 V and 3.465 V (0.2 V, 1.65 V, 2.935 V), and from attempt 3 on the 0.1 V sweep at ff_cold and ss_hot. Attempts 9 to 11 are netlists that leasizer writes from the tables, and attempt 11 is the one in cells/opamp.spice now. The supply current is of one op-amp with its 10 uA reference.
 
 | Attempt | Change | Worst A0 | Worst GBW | Worst PM (follower) | Noise at 1 kHz, tt 1.65 V | Largest supply current |
 |---|---|---|---|---|---|---|
@@ -229,3 +259,4 @@ Attempts 1 to 8 were scratch runs of a hand netlist of this topology with the sa
 | 8 | bias and folding sources 5 um, inside the tables | 81.3 dB | 5.69 MHz | 63.4 deg | 70 nV/rtHz | 170 uA |
 | 9 | sized by leasizer from the tables, fingers of at most 10 um | 81.3 dB | 5.58 MHz | 65.9 deg | 78 nV/rtHz | 180 uA |
 | 10 | op-amp repair: 20 uA top sources with complement sinks in place of the returned current, 0.5 uA idle current in the switch mirror | 78.9 dB | 5.67 MHz | 64.8 deg | 95 nV/rtHz | 169 uA |
+| 11 | cascode bias nodes bpc and bnc decoupled to their supplies, 1 pF each | 78.9 dB | 5.61 MHz | 63.8 deg | 95 nV/rtHz | 169 uA |
