@@ -28,7 +28,7 @@ Miller capacitors cmp and cmn (cap_cmim, 33.32 um square, 1.67 pF each) run from
 
 ## Cascode bias decoupling
 
-The cascode gate nodes bpc and bnc are each set by one diode carrying 2.5 uA (bpcd fed by bm2, bncd fed by bm3), so each sits at about 100 kOhm with only the cascode gates on it. Undecoupled, the thermal noise of those four devices lands on the cascode gates. Because the Miller capacitors hold the cascode sources to the output at high frequency, a cascode gate then acts as a common-source input into the output gates, outside the main loop, and near 40 MHz a volt on bnc gave 1.2 V at the output. The floating gates also put a notch near 35 MHz and a lightly damped hump near 48 MHz into the loop, which raised the follower's output noise most between 10 MHz and 100 MHz.
+The cascode gate nodes bpc and bnc are each set by one diode carrying 2.5 uA (bpcd fed by bm2, bncd fed by bm3), so each sits at about 100 kOhm with only the cascode gates on it. Undecoupled, the thermal noise of those four devices lands on the cascode gates. Because the Miller capacitors hold the cascode sources to the output at high frequency, a cascode gate then acts as a common-source input into the output gates, outside the main loop. In a scratch study of attempt 10 near 40 MHz, a volt on bnc gave 1.2 V at the output, and the floating gates also put a notch near 35 MHz and a lightly damped hump near 48 MHz into the loop, which raised the follower's output noise most between 10 MHz and 100 MHz.
 
 We therefore decouple both nodes to their own supply with a cap_cmim each: cbpc from bpc to vdd and cbnc from bnc to vss, with the bottom plate (the second terminal) on the supply. The target is 1 pF each, given in the [opamp.decoupling] table of design/channel.toml. `leasizer size` turns it into a square side from the kit's area and edge terms exactly as it sizes the unit capacitor, 25.77 um (1.0003 pF at tt), and writes it into design/sizes.toml as decoupling_side_um. tests/sizing.rs holds the side to the hand figure of 25.7666 um within 0.1 % and refuses a missing, garbled or unknown target, and a capacitance that is no capacitance or whose square breaks MIM.g.
 
