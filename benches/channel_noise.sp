@@ -50,12 +50,8 @@ vs1_white s1_white 0 dc 0 trrandom(2 {step} {start} 1 0)
 vs1_scale s1_scale 0 0
 bs1 gout inn i = v(s1_white) * v(s1_scale) * v(reset) / v(vdd)
 
-* a replica of S1, closed at vmid, for its current noise
-xs1 s1_a s1_b s1_enable s1_enable_b vdd vss reset_switch
-vs1_a s1_a 0 0.5
-is1 0 s1_b dc 0 ac 1
-vs1_enable s1_enable 0 {vdd}
-vs1_enable_b s1_enable_b 0 0
+* a test current into inn, for S1's resistance in the reset state
+iprobe 0 inn dc 0
 
 * controls: the thesis timing while switching (mode 1), static levels otherwise
 vmode mode 0 0
@@ -118,15 +114,23 @@ setplot const
 let kt_density = {$spectrum}.inoise_spectrum
 let boltzmann_t = kt_density[0]^2 * 1e6 / 4
 
-* S1's current noise, closed at vmid
-noise v(s1_b) is1 dec 1 10k 100k
-setplot previous
-set spectrum = $curplot
+* S1's thermal noise, 4kT over its resistance in the reset state, where the loop holds
+* both its ends at vmid and a test current through it moves gout alone
+alter vreset_static dc = 1
+alter vpath dc = 0
+op
+let across = v(gout) - v(inn)
+set point = $curplot
+alter iprobe dc = 30n
+op
+let across = v(gout) - v(inn)
+set tested = $curplot
 setplot const
-let s1_in = {$spectrum}.inoise_spectrum
-let s1_out = {$spectrum}.onoise_spectrum
-let s1_density = s1_in[0]
-let s1_ohm = s1_out[0] / s1_in[0]
+alter iprobe dc = 0
+alter vreset_static dc = 0
+alter vpath dc = 1
+let s1_ohm = abs({$tested}.across - {$point}.across) / 30e-9
+let s1_density = sqrt(4 * boltzmann_t / s1_ohm)
 print s1_density s1_ohm
 
 let setting = 0

@@ -3,6 +3,7 @@
 //! series with its input, A2's is that of a resistor into the 10 pF load, and a known
 //! pattern added to the held output stands for the random readings, so that the printed
 //! rms, its two standard errors, the quadrature sum and the dynamic range can be checked.
+//! The bench's S1 current is switched off there, because its frozen noise is a draw.
 
 use std::collections::HashMap;
 use std::path::PathBuf;
@@ -40,7 +41,7 @@ impl Printed {
     }
 }
 
-/// A behavioural channel with the cell's ports, and a reset switch of `s1_ohm`.
+/// A behavioural channel with the cell's ports. Its S1 is 1 MOhm while reset is high.
 struct Channel {
     /// resistor in series with A1's input, whose noise is A1's
     a1_ohm: f64,
@@ -52,20 +53,16 @@ struct Channel {
     dips: (f64, f64),
     /// added to A2's output, for a model that cannot be solved
     extra: String,
-    s1_ohm: f64,
 }
 
 impl Channel {
     fn quiet(pattern: f64) -> Channel {
-        Channel { a1_ohm: 10.0, a2_ohm: 1e3, pattern, dips: (0.0, 0.0), extra: "0".into(), s1_ohm: 1e9 }
+        Channel { a1_ohm: 10.0, a2_ohm: 1e3, pattern, dips: (0.0, 0.0), extra: "0".into() }
     }
 
     fn model(&self) -> String {
         format!(
-            ".subckt reset_switch a b en en_b vdd vss\n\
-             rswitch a b {s1}\n\
-             .ends reset_switch\n\
-             .subckt channel vdd vss ibias vmid vpark inn gout out reset sample fbsel\n\
+            ".subckt channel vdd vss ibias vmid vpark inn gout out reset sample fbsel\n\
              rbias ibias vss 100k\n\
              * A1: gain 1e6 with a pole at 10 Hz, its input behind a resistor\n\
              ra1 vmid quiet_input {a1}\n\
@@ -88,7 +85,6 @@ impl Channel {
              ba2 follower vss v = v(held, vss) + {pattern} * v(pattern, vss) * (1 + v(fbsel, vss) / v(vdd, vss)) + {extra}\n\
              ra2 follower out {a2}\n\
              .ends channel\n",
-            s1 = self.s1_ohm,
             a1 = self.a1_ohm,
             a2 = self.a2_ohm,
             pattern = self.pattern,
@@ -103,6 +99,9 @@ impl Channel {
         let bench = std::fs::read_to_string(BENCH).expect("the noise bench");
         let (_, body) = bench.split_once('\n').expect("the bench has a title line");
         let body = set_param(&set_param(body, "cycles_low", cycles.0), "cycles_high", cycles.1);
+        let s1_on = "alter vs1_scale dc = $&s1_scale";
+        assert_eq!(body.matches(s1_on).count(), 1, "the bench sets S1's source once");
+        let body = body.replace(s1_on, "alter vs1_scale dc = 0");
         let deck = format!("* noise bench around a behavioural channel\n{}.param vdd=3.3\n.option seed=1\n{body}", self.model());
         let folder = PathBuf::from("target/test-runs").join(name);
         std::fs::create_dir_all(&folder).unwrap();
@@ -169,7 +168,8 @@ fn every_term_and_the_total_follow_their_closed_forms() {
     assert_eq!(gains.len(), 2, "{}", printed.text);
     assert_near("injection_gain at 0.5 pF", gains[0], 8.0, 0.002);
     assert_near("injection_gain at 1 pF", gains[1], 4.0, 0.002);
-    assert_near("s1_density", printed.one("s1_density"), (4.0 * KT / channel.s1_ohm).sqrt(), 0.01);
+    assert_near("s1_ohm", printed.one("s1_ohm"), 1e6, 0.002);
+    assert_near("s1_density", printed.one("s1_density"), (4.0 * KT / 1e6).sqrt(), 0.002);
 
     // the hold's 2 pF, kT/C3, and A2 up to 100 MHz and up to 1 MHz
     for capacitance in printed.all("hold_c") {
@@ -197,8 +197,8 @@ fn every_term_and_the_total_follow_their_closed_forms() {
     assert_near("vn_rms_fb1p", printed.one("vn_rms_fb1p"), total_high, 0.005);
     let ranges = printed.all("dr_db");
     assert_eq!(ranges.len(), 2, "{}", printed.text);
-    assert!((ranges[0] - 20.0 * (FULL_SCALE_RMS / total).log10()).abs() < 0.02, "{ranges:?}");
-    assert!((ranges[1] - 20.0 * (FULL_SCALE_RMS / total_high).log10()).abs() < 0.02, "{ranges:?}");
+    assert!((ranges[0] - 20.0 * (FULL_SCALE_RMS / printed.one("vn_rms")).log10()).abs() < 1e-4, "{ranges:?}");
+    assert!((ranges[1] - 20.0 * (FULL_SCALE_RMS / printed.one("vn_rms_fb1p")).log10()).abs() < 1e-4, "{ranges:?}");
     assert!(printed.has("inn_min") && printed.has("inn_max"), "{}", printed.text);
 }
 

@@ -25,7 +25,7 @@ The gain from that source to gout at 10 kHz is printed as injection_gain. By han
 
 ## Sources
 
-Every random source is trrandom, which repeats under signoff's seed, with a gaussian value held for one step of 400 ns. A sequence of values held for a step T has a one-sided density of 2 sigma^2 T at low frequencies, falling as sinc^2(f T), so a white density e_n needs sigma = e_n / sqrt(2 T). At tt, e_n = 24.2 nV/rtHz gives sigma = 24.2 nV / sqrt(800 ns) = 27.1 uV.
+Every random source is trrandom, which repeats under signoff's seed, with a gaussian value held for one step of 400 ns. A sequence of values held for a step T has a one-sided density of 2 sigma^2 T at low frequencies, falling as sinc^2(f T), so a white density e_n needs sigma = e_n / sqrt(2 T). At tt, e_n = 24.2 nV/rtHz gives sigma = 24.2 nV / sqrt(800 ns) = 27.0 uV.
 
 The step keeps only part of the white noise that reaches the hold. The bench takes the hold's transfer from the vmid source out of a second .noise in the same state and computes white_kept, the share of the white noise power at the hold that the sinc^2 shape keeps. The white sigma is raised by 1 / sqrt(white_kept). At tt white_kept is 0.929 at the 0.5 pF setting and 0.892 at 1 pF, where the noise gain is lower and the loop faster. Our own row output_noise_step_kept holds it above 0.8 at every corner, so that the correction stays small.
 
@@ -43,8 +43,14 @@ The shares come from an .ac scratch deck of the amplify state at tt, integrated 
 
 The flicker part is the sum of four first-order sections with corners at 100 Hz, 1 kHz, 10 kHz and 100 kHz, each fed by a trrandom source of its own. A section fed by a density a^2 carries a^2 fc pi / 2 in all, which equals one decade of a 1/f density K / f (K ln 10) when a^2 = (2 ln 10 / pi) K / fc, that is 1.466 times the flicker density at the section's corner. The bench sets each section to 1.466 times the flicker density that .noise gives at its corner. By hand, for a 1/f density the sections a decade apart then sum to 1.466 x 0.720 = 1.055 of it at each corner and 1.466 x 0.645 = 0.946 of it halfway between, so the synthesis ripples by 5.5 % (0.23 dB) around the density. Below 100 Hz it flattens, where the 30 us between reset and sample remove it in any case.
 
-S1's noise is a current between gout and inn, gated by reset, in parallel with S1 itself, which is noiseless in a transient. Its density comes from .noise of a closed replica of the reset_switch cell with both ends at vmid, driven by a current source, so ngspice refers the replica's noise to a current. At tt it is 1.029e-13 A/rtHz, which is sqrt(4kT / R) for the replica's 1.565 MOhm within 0.01 %.
+S1's noise is a current between gout and inn, gated by reset, in parallel with S1 itself, which is noiseless in a transient. Its density is sqrt(4kT / R), with R S1's resistance in the reset state. With reset closed the loop holds both ends of S1 at vmid, and a 30 nA test current into inn flows through S1 alone and moves gout, so R is the change of v(gout) - v(inn) over 30 nA between two operating points. kT comes from .noise of a plain 1 MOhm resistor in the bench, so it follows the corner's temperature. Both of S1's parts, the closed transmission gate at zero drain-source voltage and the rhigh chain, have thermal noise of 4kT / R and no flicker noise that .noise shows. At tt, R is 1.5648 MOhm and the density 1.0292e-13 A/rtHz. A first version took the density from .noise of a closed replica of the reset_switch cell in the bench, which gave 1.5649 MOhm and 1.0292e-13 A/rtHz, but a cell instantiated in the bench is simulated from its extraction, and with the extracted S1 the transient at ff_hot had not finished after 30 minutes.
 
 All sources step on one grid, which starts at 0.5123 us. Grids of different steps, whose steps fall nanoseconds apart, and a source stepping within a few nanoseconds of a control edge both stopped the transient with "timestep too small" in scratch runs. The controls change on a 50 ns lattice, so the grid keeps at least 12.3 ns from every edge.
 
-trnoise does not repeat under a seed in ngspice 45, so a figure from it would be a random draw (design review R18). It serves only in the static check below, with the same white amplitude (trnoise interpolates between its values, which leaves the low-frequency density at 2 NA^2 NT) and with its own 1/f generator. That generator shapes white values of rms NAMP into a one-sided density of NAMP^2 / (pi f) for an exponent of 1, so NAMP = sqrt(pi K), with K the flicker density at 1 kHz times 1 kHz.
+trnoise does not repeat under a seed in ngspice 45, so a figure from it would be a random draw (design review R18). It serves only in the static check below, with the same white amplitude (trnoise interpolates between its values, which leaves the low-frequency density at 2 NA^2 NT) and with its own 1/f generator. We take that generator's one-sided density as NAMP^2 / (pi f) for an exponent of 1, well below 1 / NT, so NAMP = sqrt(pi K), with K the flicker density at 1 kHz times 1 kHz. The static check holds the whole trnoise figure to .noise, but the 1/f part is a small share of it, so that check says little about this factor.
+
+## Static check
+
+benches/noise_static.sp puts the same sources, sized the same way, into the same static amplify state, and compares the hold's spread with .noise (design reviews R6 and R18). It runs the transient for 1.2 ms and takes 400 samples of the hold 2.5 us apart after the first 200 us, which leaves the flicker sections time to fill. The samples are further apart than the hold's correlation time (its bandwidth is a few hundred kilohertz), so they are independent for the white part. The .noise figure is the hold's noise integrated from 1 / (400 x 2.5 us) = 1 kHz to 100 MHz, which is the band that the spread of 1 ms of samples sees. The figure is ratio_repeatable, the samples' rms over the .noise figure, and our own row output_noise_static holds it within 20 % at tt and ff_hot. The same transient with trnoise sources gives ratio_trnoise, under the stretch row output_noise_static_trnoise, because trnoise does not repeat. With 400 samples the rms carries a standard error of 3.5 %.
+
+The check reads the hold rather than gout. gout's noise reaches well past 1 MHz, where a 400 ns step carries little, and the step is chosen for the band that reaches the hold. A first version at gout raised the white amplitude by gout's own kept share (0.58 at tt) and compared with .noise from 1 kHz to 1.25 MHz. It read 1.34 with the repeatable sources and 1.27 with trnoise at tt in a scratch run, because that share is set by noise above 1 MHz, and raising the whole white density for it overstates the band below.
