@@ -89,7 +89,9 @@ ihold 0 xdut.held dc 0 ac 1
 rkt kt 0 1meg
 ikt 0 kt dc 0 ac 1
 
-.option reltol=1e-4
+* At reltol 1e-4 the transient's own error spread the held readings by 28 uV rms with every
+* source off at tt, and one seed at tt stopped with 'timestep too small' as sample closed.
+.option reltol=1e-5
 
 .control
 set num_threads=1
