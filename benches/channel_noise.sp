@@ -90,8 +90,9 @@ rkt kt 0 1meg
 ikt 0 kt dc 0 ac 1
 
 * At reltol 1e-4 the transient's own error spread the held readings by 28 uV rms with every
-* source off at tt, and one seed at tt stopped with 'timestep too small' as sample closed.
-.option reltol=1e-5
+* source off at tt, and one seed at tt stopped with 'timestep too small' as sample closed;
+* at 1e-5 with trapezoidal steps fs_cold stopped the same way, and gear runs through.
+.option reltol=1e-5 method=gear
 
 .control
 set num_threads=1

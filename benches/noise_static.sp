@@ -55,8 +55,8 @@ vtrnoise_white_scale trnoise_white_scale 0 0
 vtrnoise_flicker trnoise_flicker 0 dc 0 trnoise(0 {step} 1 1)
 vtrnoise_flicker_scale trnoise_flicker_scale 0 0
 
-* the tolerance of channel_noise
-.option reltol=1e-5
+* the tolerance and method of channel_noise
+.option reltol=1e-5 method=gear
 
 .control
 set num_threads=1
