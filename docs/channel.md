@@ -197,6 +197,10 @@ channel_idd took 42.8 s of CPU over its 18 runs (1.7 s to 3.0 s each), measured 
 
 classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm4 in design/sizes.toml, the NMOS that sinks the current of the class-AB control's PMOS stack (dp1, dp2), and the fault's build runs `make netlist`. signoff plants it in a copy of the project, whose cells/opamp.spice is then rebuilt with bm4 at 9.98 um, and simulates the supply_current row on that copy. In the whole `signoff run signoff/channel.toml -v` of 2026-12-23, with attempt 11 of the op-amp as with attempt 10, it was caught by spec:supply_current/schematic, with 519.5 uA at ff_cold, 3.465 V and all 54 values over 400 uA, while the same row passed on the unpatched copy (561.9 uA with attempt 9).
 
+## Noise bench
+
+benches/channel_noise.sp runs the switching channel with the 1 pF sensor, the 2 pF stray and 10 pF on out, at VMID = 0.5 V and the gain bench's timing, with A1's and S1's noise brought in as sources sized from .noise at each corner. It prints the held output's noise at both settings, each term apart, the dynamic range and inn's range, which our own rows output_noise_inn_min and output_noise_inn_max hold within 0.1 V of the rails. docs/noise.md describes the method, its checks and the results.
+
 ## Mismatch
 
 With every reading taken against the static-drive reading, A1's offset and S1's injected charge drop out. What mismatch leaves is A2's offset, which steps where its input pairs hand over (second design review, case 1). benches/channel_mismatch.sp sweeps one follower from 0.2 V to 3.1 V in 50 mV steps, which contain the plan's 0.1 V steps and let each point start from its neighbour. signoff runs it over the 40 fixed-seed mismatch samples at tt. It prints two figures per sample:

@@ -29,7 +29,7 @@ Every random source is trrandom, which repeats under signoff's seed, with a gaus
 
 The step keeps only part of the white noise that reaches the hold. The bench takes the hold's transfer from the vmid source out of a second .noise in the same state and computes white_kept, the share of the white noise power at the hold that the sinc^2 shape keeps. The white sigma is raised by 1 / sqrt(white_kept). At tt white_kept is 0.929 at the 0.5 pF setting and 0.892 at 1 pF, where the noise gain is lower and the loop faster. Our own row output_noise_step_kept holds it above 0.8 at every corner, so that the correction stays small.
 
-| Step | white_kept at tt, 0.5 pF | CPU of the bench at tt |
+| Step | white_kept at tt, 0.5 pF | CPU of the bench at tt, reltol 1e-4 |
 |---|---|---|
 | 25 ns | 0.9996 | |
 | 50 ns | 0.998 | |
@@ -54,3 +54,74 @@ trnoise does not repeat under a seed in ngspice 45, so a figure from it would be
 benches/noise_static.sp puts the same sources, sized the same way, into the same static amplify state, and compares the hold's spread with .noise (design reviews R6 and R18). It runs the transient for 1.2 ms and takes 400 samples of the hold 2.5 us apart after the first 200 us, which leaves the flicker sections time to fill. The samples are further apart than the hold's correlation time (its bandwidth is a few hundred kilohertz), so they are independent for the white part. The .noise figure is the hold's noise integrated from 1 / (400 x 2.5 us) = 1 kHz to 100 MHz, which is the band that the spread of 1 ms of samples sees. The figure is ratio_repeatable, the samples' rms over the .noise figure, and our own row output_noise_static holds it within 20 % at tt and ff_hot. The same transient with trnoise sources gives ratio_trnoise, under the stretch row output_noise_static_trnoise, because trnoise does not repeat. With 400 samples the rms carries a standard error of 3.5 %.
 
 The check reads the hold rather than gout. gout's noise reaches well past 1 MHz, where a 400 ns step carries little, and the step is chosen for the band that reaches the hold. A first version at gout raised the white amplitude by gout's own kept share (0.58 at tt) and compared with .noise from 1 kHz to 1.25 MHz. It read 1.34 with the repeatable sources and 1.27 with trnoise at tt in a scratch run, because that share is set by noise above 1 MHz, and raising the whole white density for it overstates the band below.
+
+## Switching bench
+
+The transient follows the thesis timing of channel_gain. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls from 2.5 V to 1.5 V at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. Every cycle steps, so the held output sits at VMID + 2 V = 2.5 V at the 0.5 pF setting and 1.5 V at 1 pF, and each cycle's reading is the held output 1 us before the next sample. The transient starts with reset and sample closed, so the operating point has a path to inn and the hold starts at the gain stage's level. The bench runs 32 cycles at the 0.5 pF setting and 16 at 1 pF (design review R19), at reltol 1e-5 with gear integration and a 100 ns maximum step. The cycle counts are .param lines, so benches/noise_by_hand.sh can change them.
+
+A setting whose transient does not finish, or has fewer than two cycles, prints none of its figures, and inn's range is printed only when every setting was read. tests/noise_bench.rs runs the bench as it is around a behavioural channel. A1's noise there is the thermal noise of 10 Ohm in series with its input, A2's that of 1 kOhm into the 10 pF load, C3 is 2 pF, and a pattern of plus and minus 200 uV, twice that at 1 pF, is added to the held output. Every printed term follows its closed form: the white density within 1 % of sqrt(4kT R), S1's resistance and density within 0.2 % of 1 MOhm and sqrt(4kT / 1 MOhm), the injection gains 8 and 4, C3, kT/C3 within 0.3 %, A2 up to 100 MHz and up to 1 MHz within 2 % of kT/C times (2 / pi) atan(f / fp), the raised pattern within 0.5 %, and the total and dr_db. Patterns of 395.5 uV and 388 uV print vn_rms just above and just below 500 uV. A dip of inn in either setting, in either order, is the printed inn_min, a setting that cannot be solved prints none of its figures, and one cycle is refused.
+
+The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the bench at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear reads 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold.
+
+## A2's noise
+
+A2 is a follower whose input sits on the hold, so its own noise reaches out unfiltered up to its bandwidth. With attempt 10 of the op-amp, .noise of the hold state at 2.5 V gave 341 uV at tt from 1 Hz to 100 MHz and only 22 uV up to 1 MHz, with a peak of about 78 nV/rtHz near 48 MHz. That alone took the total at ff_hot to 507 uV, past the row, in a first run of this bench (`signoff sim signoff/channel.toml channel_noise --corner ff_hot --schematic` on 2026-12-23).
+
+The peak was traced in scratch decks of the follower by differences, because ngspice's per-device noise for the kit's OSDI devices has been found wrong. Each device group in turn was replaced by a noiseless linear copy of itself at its operating point (its DC current, gm, gmb, gds and charge matrix), once with only that group removed and once with only that group left. At tt and 2.5 V, of 347.5 uV between 10 MHz and 100 MHz:
+
+| Group | Band noise without it | Band noise of it alone |
+|---|---|---|
+| cascode bias diodes and their feeds (bm2, bpcd, bm3, bncd) | 219 uV | 276 uV |
+| cascodes (pca, pcb, nca, ncb) | 300 uV | 184 uV |
+| class-AB diode stacks | 341 uV | 68 uV |
+| every other group | 344 uV or more | 50 uV or less |
+
+The cascode gate nodes bpc and bnc each hang on one diode of 2.5 uA, about 100 kOhm with nothing else on them. The Miller capacitors hold the cascodes' sources to the output at high frequency, so a cascode gate acts as a common-source input into the output gates outside the main loop (a volt on bnc gave 1.2 V at out at 40 MHz), and the floating gates put a notch and a lightly damped hump near 40 MHz into the loop, which raised the cascodes' own noise as well. The same split held at 1.5 V and 0.5 V and at ff_hot and ss_hot. docs/opamp.md gives the cure that we took and its cost on the op-amp's rows.
+
+| Attempt | 10 to 100 MHz at tt, 2.5 V | 1 Hz to 100 MHz at tt / ff_hot | Follower margin at ff_hot, 1.65 V |
+|---|---|---|---|
+| attempt 10 | 348 uV | 356 / 350 uV | 68.8 deg |
+| 1 pF from bpc to vdd and from bnc to vss | 159 uV | 168 / 175 uV | 66.0 deg |
+| the same, and the NMOS cascodes 0.5 um long | 120 uV | 133 / 145 uV | 68.3 deg |
+| the same, with the NMOS cascodes twice as wide | 112 uV | 125 / 138 uV | 68.6 deg |
+
+These are scratch decks of the follower on an ideal input source with the loop broken at DC through 1 TOhm for the margin (2026-12-23). The first is now in the design through `leasizer size` ([opamp.decoupling] in design/channel.toml, attempt 11 in docs/opamp.md), and every op-amp row holds on the schematic with it. The shorter NMOS cascodes take a further quarter off, but leave ncb 0.16 V to 0.19 V of drain-source voltage at ff_hot, and are left for a later step. A series resistor in the Miller capacitors raised the noise (174 uV at 500 Ohm), and an RC on the output, another split of the Miller capacitors and capacitance on the output gates removed less than the decoupling.
+
+## Results
+
+From scratch runs of the committed bench at every corner on 2026-12-23, seed 1 as in sign-off, each the run.sp that `signoff sim signoff/channel.toml channel_noise --corner CORNER --schematic` writes, with gear integration, on the schematic. Figures in uV, dr_db in dB.
+
+| Corner | vn_held | vn_ktc | vn_a2 | vn_a2_1m | vn_rms | dr_db | vn_held_fb1p | vn_a2_fb1p | vn_rms_fb1p | dr_db at 1 pF | white_kept, 0.5 / 1 pF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 251.6 | 40.0 | 163.5 | 21.8 | 302.7 | 70.60 | 221.4 | 175.5 | 285.4 | 71.11 | 0.929 / 0.892 |
+| ss_hot | 251.4 | 42.2 | 175.6 | 25.7 | 309.5 | 70.40 | 245.7 | 185.1 | 310.5 | 70.37 | 0.945 / 0.914 |
+| ss_cold | 174.5 | 34.1 | 143.2 | 18.9 | 228.3 | 73.05 | 182.5 | 153.0 | 240.7 | 72.59 | 0.949 / 0.923 |
+| ff_hot | 354.2 | 45.1 | 172.2 | 24.6 | 396.4 | 68.25 | 265.4 | 177.6 | 322.5 | 70.05 | 0.900 / 0.845 |
+| ff_cold | 243.4 | 36.5 | 147.7 | 17.9 | 287.0 | 71.06 | 191.9 | 157.4 | 250.9 | 72.23 | 0.904 / 0.858 |
+| sf_hot | 295.3 | 43.6 | 173.6 | 25.4 | 345.3 | 69.45 | 250.0 | 181.8 | 312.2 | 70.33 | 0.927 / 0.886 |
+| sf_cold | 202.2 | 35.2 | 145.3 | 18.7 | 251.5 | 72.21 | 185.2 | 155.7 | 244.5 | 72.45 | 0.932 / 0.898 |
+| fs_hot | 297.2 | 43.6 | 176.7 | 24.7 | 348.5 | 69.37 | 251.6 | 184.8 | 315.2 | 70.24 | 0.927 / 0.886 |
+| fs_cold | 202.3 | 35.3 | 145.3 | 18.2 | 251.5 | 72.20 | 186.0 | 155.1 | 244.8 | 72.44 | 0.932 / 0.898 |
+
+output_noise holds at every corner, at worst 396.4 uV at ff_hot, and output_noise_fb1p at worst 322.5 uV, also at ff_hot. inn stays between 0.447 V and 0.550 V. The stretch row dynamic_range is missed at six corners, at worst 68.25 dB at ff_hot against 72 dB. A2's own noise (143 uV to 186 uV, nearly all above 1 MHz) and the held term would each have to fall by about half to reach 72 dB, 257 uV in all. The injection gain is 9.12 at tt and 9.90 at ff_hot at the 0.5 pF setting.
+
+These runs took 627 s to 685 s of ngspice analysis time a corner, with 20 runs sharing 8 cores, which inflates a run's time. Without sharing, the trapezoidal bench at reltol 1e-4 took 163 s at tt, and at 1e-5 six cycles cost 1.48 times what they cost at 1e-4, so the bench is near 4 CPU-minutes a corner on the schematic, over the plan's 2.5 CPU-minutes a corner for the extracted channel. CI prints each run's analysis time.
+
+## Static check results
+
+| Corner | ratio_repeatable | ratio_trnoise |
+|---|---|---|
+| tt | 0.998 | 0.962 |
+| ff_hot | 1.012 | 0.945 |
+
+From the same kind of scratch runs of benches/noise_static.sp with gear on 2026-12-23. trnoise's figure moves from run to run (0.92 and 0.96 at tt in two runs).
+
+## Hand checks
+
+tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 against 9.0043 by hand at the 0.5 pF setting and 4.5617 against 4.5021 at 1 pF, with 505.6 fF of A1 input capacitance from its operating point and units of 125.12 fF. The hold node's capacitance reads 2595.7 fF against 2002.0 fF of C3 and 565.4 fF of A2's input capacitance at 2.498 V, and kT/C3 is sqrt(kT / C) of that capacitance. With A1's sources off, S1 alone leaves 113.6 uV of held rms over 32 cycles against sqrt(kT / Cf) = 91.0 uV (the test allows 30 %). Those three figures are from the trapezoidal bench at reltol 1e-4 (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23), where the solver's 28 uV floor is part of S1's figure.
+
+## Spread over seeds and the long run
+
+`make noise-seeds` at reltol 1e-5 with trapezoidal steps (before the change to gear) gave vn_rms at the 0.5 pF setting of 302.4, 307.6, 302.5, 259.2 and 305.0 uV at tt for seeds 1 to 5, a mean of 295.3 uV and a standard deviation of 20.3 uV, and 395.5, 378.3 and 399.8 uV at ff_hot for seeds 1 to 3 (the rest were stopped for lack of time). With the earlier bench at reltol 1e-4, ff_hot gave 400.5, 376.7, 394.3, 350.7 and 414.9 uV for seeds 1 to 5, a standard deviation of 24.7 uV. The CI figure at ff_hot, 396.4 uV, is then about 4 standard deviations under 500 uV, and the one at tt about 10.
+
+The run of 256 cycles at tt (`make noise-long`) was made with the earlier bench at reltol 1e-4 with a replica of S1: its held rms was 197.5 uV against 207.4 uV over the first 32 cycles, inside the 32-cycle figure's two standard errors (25 %), and its vn_rms of 273.0 uV is under the 32-cycle figure of 309.0 uV. It took 1047 s of analysis time with other runs sharing the cores. The long run of the committed bench has not been made, so noise:long_run stays in signoff/pending.
