@@ -5,6 +5,8 @@
 //! rms, its two standard errors, the quadrature sum and the dynamic range can be checked.
 //! The bench's S1 current is switched off there, because its frozen noise is a draw.
 
+mod common;
+
 use std::collections::HashMap;
 use std::path::PathBuf;
 use std::process::Command;
@@ -113,18 +115,7 @@ impl Channel {
             .output()
             .expect("ngspice runs");
         let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-        let mut figures: HashMap<String, Vec<f64>> = HashMap::new();
-        for line in text.lines() {
-            let Some((name, value)) = line.split_once('=') else { continue };
-            let name = name.trim();
-            if name.is_empty() || name.contains(' ') {
-                continue;
-            }
-            if let Ok(value) = value.trim().parse::<f64>() {
-                figures.entry(name.to_string()).or_default().push(value);
-            }
-        }
-        Printed { figures, text }
+        Printed { figures: common::printed_figures(&text), text }
     }
 }
 

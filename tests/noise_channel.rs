@@ -3,6 +3,8 @@
 //! from its operating point (design review R6), the hold's capacitance against C3 and A2's
 //! input capacitance, and S1's frozen share against sqrt(kT / C1).
 
+mod common;
+
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
@@ -31,18 +33,7 @@ fn header() -> String {
 
 /// Every value printed under each name, in order.
 fn figures(text: &str) -> HashMap<String, Vec<f64>> {
-    let mut figures: HashMap<String, Vec<f64>> = HashMap::new();
-    for line in text.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
-        let name = name.trim();
-        if name.is_empty() || name.contains(' ') {
-            continue;
-        }
-        if let Ok(value) = value.trim().parse::<f64>() {
-            figures.entry(name.to_string()).or_default().push(value);
-        }
-    }
-    figures
+    common::printed_figures(text)
 }
 
 /// The values printed under `name`, exactly `count` of them.

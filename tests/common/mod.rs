@@ -5,6 +5,7 @@ use std::process::Command;
 
 /// Writes the deck into target/test-runs/NAME, runs ngspice on it and returns what it
 /// printed, standard output and error together.
+#[allow(dead_code)]
 pub fn ngspice_output(name: &str, deck: &str) -> String {
     let folder = PathBuf::from("target/test-runs").join(name);
     std::fs::create_dir_all(&folder).unwrap();
@@ -15,4 +16,22 @@ pub fn ngspice_output(name: &str, deck: &str) -> String {
         .output()
         .expect("ngspice runs");
     String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr)
+}
+
+/// Every value printed as 'name = number' under each name, in order. Lines whose name holds
+/// a space, or whose value is no number, are skipped.
+#[allow(dead_code)]
+pub fn printed_figures(text: &str) -> std::collections::HashMap<String, Vec<f64>> {
+    let mut figures: std::collections::HashMap<String, Vec<f64>> = std::collections::HashMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if name.is_empty() || name.contains(' ') {
+            continue;
+        }
+        if let Ok(value) = value.trim().parse::<f64>() {
+            figures.entry(name.to_string()).or_default().push(value);
+        }
+    }
+    figures
 }
