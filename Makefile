@@ -13,10 +13,11 @@ LEASIZER = target/release/leasizer
 # the reduced sweep behind the unit tests' tables in tests/cases/tables
 REDUCED = --corner tt --length 1 --length 1.5 --vds 0.1 --vds 0.8 --vsb 0 --vsb 1
 
-.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist gds test signoff noise-seeds noise-long clean
+.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist decks gds test signoff noise-seeds noise-long clean
 
-# tables, op-amp sizes (committed to design/), netlists (committed to cells/) and layouts
-all: tables size netlist gds
+# tables, op-amp sizes (committed to design/), netlists (committed to cells/), the noise
+# bench (committed to benches/) and layouts
+all: tables size netlist decks gds
 
 $(LEASIZER): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
@@ -53,13 +54,18 @@ plots: tables
 	build/venv/bin/python -c 'import matplotlib' 2>/dev/null || build/venv/bin/pip install -q matplotlib
 	build/venv/bin/python docs/gmid/plot_gmid.py --tables build/tables --out docs/gmid
 
-# built views only, for the rebuilt check against the committed netlists
+# built views only, for the rebuilt check against the committed netlists and noise bench
 views: $(LEASIZER)
 	$(LEASIZER) netlist --design $(DESIGN) --sizes design/sizes.toml --out build/cells
 	$(LEASIZER) tile --design $(DESIGN) --sizes design/sizes.toml --out build/gds
+	mkdir -p build/benches
+	benches/noise_slots.sh benches/channel_noise.in > build/benches/channel_noise.sp
 
 netlist: views
 	cp build/cells/*.spice cells/
+
+decks: views
+	cp build/benches/channel_noise.sp benches/
 
 gds: views
 

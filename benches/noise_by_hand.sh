@@ -1,8 +1,13 @@
 #!/bin/sh
-# channel_noise outside sign-off: one corner and seed, with the cycle counts given.
-# usage: benches/noise_by_hand.sh CORNER SEED CYCLES_LOW CYCLES_HIGH
+# channel_noise outside sign-off: one corner and seed, with the cycle counts given; with
+# 'quiet' every source is scaled to zero, for the transient's own spread of the readings.
+# usage: benches/noise_by_hand.sh CORNER SEED CYCLES_LOW CYCLES_HIGH [quiet]
 set -eu
-corner=$1 seed=$2 low=$3 high=$4
+corner=$1 seed=$2 low=$3 high=$4 quiet=${5:-}
+case $quiet in
+    ''|quiet) ;;
+    *) echo "noise_by_hand: the fifth argument can only be quiet" >&2; exit 2 ;;
+esac
 
 case $corner in
     tt) process=tt res=typ cap=typ temp=27 ;;
@@ -12,7 +17,7 @@ case $corner in
 esac
 
 root=$(pwd)
-folder=build/noise/${corner}_seed${seed}_${low}_${high}
+folder=build/noise/${corner}_seed${seed}_${low}_${high}${quiet:+_quiet}
 mkdir -p "$folder"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
 
@@ -33,6 +38,11 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
 } > "$folder/deck.sp"
 grep -q "^\.param cycles_low = $low\$" "$folder/deck.sp"
 grep -q "^\.param cycles_high = $high\$" "$folder/deck.sp"
+if [ -n "$quiet" ]; then
+    sed -i 's/^\(alter v[a-z0-9]*_scale dc = \)\$&.*$/\10/' "$folder/deck.sp"
+    [ "$(grep -c '^alter v[a-z0-9]*_scale dc = \$&' "$folder/deck.sp")" -eq 0 ]
+    [ "$(grep -c '^alter v[a-z0-9]*_scale dc = 0$' "$folder/deck.sp")" -ge 12 ]
+fi
 
 cd "$folder"
 PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1

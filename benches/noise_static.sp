@@ -27,20 +27,22 @@ vmid vmid_clean 0 0.5
 vinjection vmid_injection vmid_clean dc 0 ac 1
 bnoise vmid vmid_injection v = v(white) * v(white_scale) + v(f1) * v(f1_scale) + v(f2) * v(f2_scale) + v(f3) * v(f3_scale) + v(f4) * v(f4_scale) + v(trnoise_white) * v(trnoise_white_scale) + v(trnoise_flicker) * v(trnoise_flicker_scale)
 
+* steps as in channel_noise: the white part and the 100 kHz section every 400 ns, as in
+* its sample window, and the other sections on their own offset grids
 .param step = 400n
 .param start = 0.5123u
 vwhite white 0 dc 0 trrandom(2 {step} {start} 1 0)
 vwhite_scale white_scale 0 0
 .param tau1 = 1.5915494m tau2 = 159.15494u tau3 = 15.915494u tau4 = 1.5915494u
-vf1_in f1_in 0 dc 0 trrandom(2 {step} {start} 1 0)
+vf1_in f1_in 0 dc 0 trrandom(2 40u {start + 300n} 1 0)
 rf1 f1_in f1 1k
 cf1 f1 0 {tau1 / 1k}
 vf1_scale f1_scale 0 0
-vf2_in f2_in 0 dc 0 trrandom(2 {step} {start} 1 0)
+vf2_in f2_in 0 dc 0 trrandom(2 8u {start + 100n} 1 0)
 rf2 f2_in f2 1k
 cf2 f2 0 {tau2 / 1k}
 vf2_scale f2_scale 0 0
-vf3_in f3_in 0 dc 0 trrandom(2 {step} {start} 1 0)
+vf3_in f3_in 0 dc 0 trrandom(2 2u {start + 200n} 1 0)
 rf3 f3_in f3 1k
 cf3 f3 0 {tau3 / 1k}
 vf3_scale f3_scale 0 0
@@ -67,6 +69,11 @@ let sections[0] = 100
 let sections[1] = 1e3
 let sections[2] = 1e4
 let sections[3] = 1e5
+let section_steps = vector(4)
+let section_steps[0] = 40e-6
+let section_steps[1] = 8e-6
+let section_steps[2] = 2e-6
+let section_steps[3] = step_s
 
 * 400 samples 2.5 us apart, after 200 us for the flicker sections to build up
 let spacing = 2.5e-6
@@ -127,7 +134,7 @@ let flicker = density[at_section[k]]^2 - white^2
 if flicker < 0
 let flicker = 0
 end
-let section_scales[k] = sqrt(2 * log(10) / pi * flicker / (2 * step_s))
+let section_scales[k] = sqrt(2 * log(10) / pi * flicker / (2 * section_steps[k]))
 let k = k + 1
 end
 

@@ -3,7 +3,9 @@
 //! series with its input, A2's is that of a resistor into the 10 pF load, and a known
 //! pattern added to the held output stands for the random readings, so that the printed
 //! rms, its two standard errors, the quadrature sum and the dynamic range can be checked.
-//! The bench's S1 current is switched off there, because its frozen noise is a draw.
+//! The bench's S1 current is switched off there, because its frozen noise is a draw. The
+//! slot writer, benches/noise_slots.sh, refuses a template it cannot fill, and the slots it
+//! writes keep off the control edges and end where reset and sample open.
 
 mod common;
 
@@ -248,4 +250,72 @@ fn one_cycle_is_refused() {
 fn a_missing_cycle_line_fails() {
     let result = std::panic::catch_unwind(|| set_param("* deck\n.param cycles = 3\n", "cycles_low", 4));
     assert!(result.is_err());
+}
+
+/// benches/noise_slots.sh on `template`, its exit status and output.
+fn write_slots(template: &str) -> (bool, String) {
+    let output = Command::new("sh").args(["benches/noise_slots.sh", template]).output().expect("sh runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string())
+}
+
+#[test]
+fn the_slot_writer_refuses_a_missing_or_unmarked_template() {
+    assert!(!write_slots("tests/cases/no_such_template.in").0);
+    let folder = PathBuf::from("target/test-runs/noise_slots_unmarked");
+    std::fs::create_dir_all(&folder).unwrap();
+    let unmarked = folder.join("unmarked.in");
+    std::fs::write(&unmarked, "* a bench without the marker\nr1 a 0 1k\n.end\n").unwrap();
+    assert!(!write_slots(unmarked.to_str().unwrap()).0);
+    let twice = folder.join("twice.in");
+    std::fs::write(&twice, "* a bench with two markers\n* @slots\n* @slots\n.end\n").unwrap();
+    assert!(!write_slots(twice.to_str().unwrap()).0);
+}
+
+/// Opening times in ns of the slot sources in `deck`, and each gate's (from, to) in ns.
+fn slot_times(deck: &str) -> (Vec<f64>, Vec<(f64, f64)>) {
+    let nanoseconds = |text: &str| text.trim_end_matches('n').parse::<f64>().unwrap_or_else(|_| panic!("not a time: {text}"));
+    let opens = deck
+        .lines()
+        .filter(|line| line.starts_with('v') && line.contains("trrandom(2 100u "))
+        .map(|line| nanoseconds(line.split("trrandom(2 100u ").nth(1).unwrap().split(' ').next().unwrap()))
+        .collect();
+    let gates = deck
+        .lines()
+        .filter(|line| line.starts_with('b') && line.contains("floor(time / 100u)"))
+        .map(|line| {
+            let from = line.split(") > ").nth(1).unwrap().split(')').next().unwrap();
+            let to = line.split(") <= ").nth(1).unwrap().split(')').next().unwrap();
+            (nanoseconds(from), nanoseconds(to))
+        })
+        .collect();
+    (opens, gates)
+}
+
+#[test]
+fn every_slot_opens_off_the_control_lattice_and_its_gate_spans_it() {
+    let (ok, deck) = write_slots("benches/channel_noise.in");
+    assert!(ok);
+    let (opens, gates) = slot_times(&deck);
+    // 25 slots each for A1 and S1 and 37 for the 100 kHz section before reset opens, 26
+    // and 38 before sample opens, and the two closing steps
+    assert_eq!(opens.len(), 25 + 25 + 37 + 26 + 38 + 2);
+    assert_eq!(gates.len(), 25 + 25 + 37 + 26 + 38);
+    for open in &opens {
+        let past_lattice = open.rem_euclid(50.0);
+        assert!((past_lattice - 12.3).abs() < 1e-6, "a slot opens at {open} ns");
+        // and at least 62.3 ns from every edge of reset, sample and the drive in the cycle
+        let edges = [500.0, 4_950.0, 5_050.0, 9_950.0, 10_050.0, 39_950.0, 40_050.0, 49_500.0, 50_500.0, 69_950.0, 70_050.0, 79_950.0, 80_050.0, 99_500.0];
+        let phase = open.rem_euclid(100_000.0);
+        assert!(edges.iter().all(|edge| (phase - edge).abs() > 62.0), "a slot opens at {open} ns");
+    }
+    for (from, to) in &gates {
+        assert!(opens.iter().any(|open| (from - open - 0.001).abs() < 1e-6), "a gate from {from} ns");
+        assert!(opens.iter().any(|open| (to - open - 0.001).abs() < 1e-6), "a gate to {to} ns");
+        let width = to - from;
+        assert!((width - 400.0).abs() < 1e-6, "a gate of {width} ns");
+    }
+    // the reset window ends as reset opens and the sample window as sample opens
+    let last = |from: f64, to: f64| gates.iter().filter(|gate| gate.0 >= from && gate.1 <= to).map(|gate| gate.1).fold(0.0, f64::max);
+    assert!((last(10_000.0, 45_000.0) - 40_112.301).abs() < 1e-6);
+    assert!((last(60_000.0, 90_000.0) - 80_112.301).abs() < 1e-6);
 }

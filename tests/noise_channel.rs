@@ -1,7 +1,8 @@
 //! benches/channel_noise.sp on the committed channel at tt, against hand figures: the
 //! injection gain against 1 + (Cx + Cstray + C2 + Cin) / C1 with A1's input capacitance
 //! from its operating point (design review R6), the hold's capacitance against C3 and A2's
-//! input capacitance, and S1's frozen share against sqrt(kT / C1).
+//! input capacitance, S1's frozen share against sqrt(kT / C1), and the bench's windows:
+//! a pulse on A1's input outside them leaves the held output as it is.
 
 mod common;
 
@@ -174,4 +175,44 @@ fn reset_switch_alone_freezes_about_kt_over_cf() {
     let hand = (KT / (4.0 * unit_capacitance())).sqrt();
     println!("S1 alone: {:.1} uV held rms over 32 cycles against sqrt(kT/Cf) = {:.1} uV", held * 1e6, hand * 1e6);
     assert!((held / hand - 1.0).abs() < 0.3, "{held:e} against {hand:e}");
+}
+
+/// Every source off, 2 cycles at the 0.5 pF setting, and a pulse of 10 mV for 400 ns on
+/// A1's input starting at `at` (in the second cycle, whose reading is the second one) or
+/// none; the mean of the two held readings.
+fn held_with_pulse(run: &str, at: Option<&str>) -> f64 {
+    let pulse = at.map(|time| format!("vinjection vmid_injection vmid_clean dc 0 ac 1 pulse(0 10m {time} 1n 1n 398n 1)"));
+    let mut edits = vec![
+        ("alter vwhite_scale dc = $&white_scale", "alter vwhite_scale dc = 0".to_string()),
+        ("alter vf1_scale dc = $&section_scale", "alter vf1_scale dc = 0".to_string()),
+        ("alter vf2_scale dc = $&section_scale", "alter vf2_scale dc = 0".to_string()),
+        ("alter vf3_scale dc = $&section_scale", "alter vf3_scale dc = 0".to_string()),
+        ("alter vf4_scale dc = $&section_scale", "alter vf4_scale dc = 0".to_string()),
+        ("alter vs1_scale dc = $&s1_scale", "alter vs1_scale dc = 0".to_string()),
+    ];
+    if let Some(line) = pulse {
+        edits.push(("vinjection vmid_injection vmid_clean dc 0 ac 1", line));
+    }
+    let replacements: Vec<(&str, &str)> = edits.iter().map(|(from, to)| (*from, to.as_str())).collect();
+    values(&bench(run, (2, 0), &replacements), "held_mean", 1)[0]
+}
+
+#[test]
+fn a_pulse_outside_the_windows_leaves_the_held_output() {
+    // the second cycle runs from 100 us: reset closes at 110 us and opens at 140 us,
+    // sample closes at 170 us and opens at 180 us; each pulse keeps tens of nanoseconds
+    // from the bench's own steps
+    let quiet = held_with_pulse("noise_window_none", None);
+    let inside = held_with_pulse("noise_window_sample", Some("179.25u")) - quiet;
+    let outside = [
+        ("before the reset window", held_with_pulse("noise_window_before_reset", Some("129.25u")) - quiet),
+        ("between the windows", held_with_pulse("noise_window_between", Some("160.25u")) - quiet),
+        ("after sample opens", held_with_pulse("noise_window_after_sample", Some("180.45u")) - quiet),
+    ];
+    println!("pulse within the sample window: {:.1} uV of held mean", inside * 1e6);
+    for (place, change) in outside {
+        println!("pulse {place}: {:.2} uV", change * 1e6);
+        assert!(change.abs() < 0.01 * inside.abs(), "{place}: {change:e} against {inside:e}");
+    }
+    assert!(inside.abs() > 1e-4, "the pulse within the window moved the held mean by {inside:e}");
 }

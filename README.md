@@ -6,10 +6,10 @@ leasizer is written in Rust. It builds gm/ID tables of both hv devices from ngsp
 
 ## Use
 
-    make          # gm/ID tables into build/tables/, op-amp, switch and unit sizes into design/sizes.toml, netlists into cells/ and layouts into build/gds/
+    make          # gm/ID tables into build/tables/, op-amp, switch and unit sizes into design/sizes.toml, netlists into cells/, the noise bench into benches/ and layouts into build/gds/
     make test     # the tables, the Rust tests, then leasizer's own layout checks on the built GDS
 
-Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp, the switches and the unit capacitor and predicts the op-amp's gain, GBW, phase margin, noise and supply current (docs/opamp.md), `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), `make noise-seeds` and `make noise-long` run the noise bench outside sign-off at five seeds and for 256 cycles (docs/noise.md), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
+Both commands set up what they need on a fresh machine of this project's kind. `make signoff` runs the sign-off. `make tables` builds the tables alone, `make size` sizes the op-amp, the switches and the unit capacitor and predicts the op-amp's gain, GBW, phase margin, noise and supply current (docs/opamp.md), `make reset-window` sweeps the reset switch's resistance in the reset loop (docs/switches.md), `make test-tables` rewrites the reduced tables that the tests read (tests/cases/tables), `make decks` rewrites benches/channel_noise.sp from benches/channel_noise.in with its slot sources (benches/noise_slots.sh), `make noise-seeds` and `make noise-long` run the noise bench outside sign-off at five seeds and for 256 cycles (docs/noise.md), and `make plots` redraws the plots of docs/gmid.md in a Python virtual environment with matplotlib. `leasizer lookup` prints one point of a table.
 
 ## Sign-off
 
@@ -30,7 +30,7 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 
 Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the switch sizes of issue 8 and the unit of issue 10 (docs/cells.md).
 
-The sizing targets of the op-amp, the switches and the unit capacitor are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md, docs/cells.md). The netlister and the tiler read the sizes. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr, opamp_idd, channel_gain, channel_inl, channel_idd, channel_mismatch, channel_noise, noise_static), the reset-window study deck that `make reset-window` runs, and noise_by_hand.sh, which runs channel_noise at one corner and seed outside sign-off. docs/channel.md describes the channel's benches and docs/noise.md its noise.
+The sizing targets of the op-amp, the switches and the unit capacitor are in design/channel.toml, and `leasizer size` writes the sizes from them into design/sizes.toml (docs/opamp.md, docs/switches.md, docs/cells.md). The netlister and the tiler read the sizes. benches/ holds the ngspice decks that signoff runs (opamp_loop, opamp_noise, opamp_offset, opamp_psrr, opamp_idd, channel_gain, channel_inl, channel_idd, channel_mismatch, channel_noise, noise_static), the reset-window study deck that `make reset-window` runs, noise_by_hand.sh, which runs channel_noise at one corner and seed outside sign-off, and noise_slots.sh, which writes channel_noise.sp from its template channel_noise.in; edit the template. docs/channel.md describes the channel's benches and docs/noise.md its noise.
 
 ## Tools
 

@@ -199,7 +199,7 @@ classab_bias_wide (tests/faults/classab_bias_wide.patch) doubles the width of bm
 
 ## Noise bench
 
-benches/channel_noise.sp runs the switching channel with the 1 pF sensor, the 2 pF stray and 10 pF on out, at VMID = 0.5 V and the gain bench's timing, with A1's and S1's noise brought in as sources sized from .noise at each corner. It prints the held output's noise at both settings, each term apart, the dynamic range and inn's range, which our own rows output_noise_inn_min and output_noise_inn_max hold within 0.1 V of the rails. docs/noise.md describes the method, its checks and the results.
+benches/channel_noise.sp, which benches/noise_slots.sh writes from benches/channel_noise.in, runs the switching channel with the 1 pF sensor, the 2 pF stray and 10 pF on out, at VMID = 0.5 V and the gain bench's timing, with A1's and S1's noise brought in as sources sized from .noise at each corner. It prints the held output's noise at both settings, each term apart, the dynamic range and inn's range, which our own rows output_noise_inn_min and output_noise_inn_max hold within 0.1 V of the rails. docs/noise.md describes the method, its checks and the results.
 
 ## Mismatch
 

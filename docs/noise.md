@@ -25,11 +25,13 @@ The gain from that source to gout at 10 kHz is printed as injection_gain. By han
 
 ## Sources
 
-Every random source is trrandom, which repeats under signoff's seed, with a gaussian value held for one step of 400 ns. A sequence of values held for a step T has a one-sided density of 2 sigma^2 T at low frequencies, falling as sinc^2(f T), so a white density e_n needs sigma = e_n / sqrt(2 T). At tt, e_n = 24.2 nV/rtHz gives sigma = 24.2 nV / sqrt(800 ns) = 27.0 uV.
+Every random source is trrandom, which repeats under signoff's seed, with a gaussian value held for one step, 400 ns for the white part where the hold takes its value. A sequence of values held for a step T has a one-sided density of 2 sigma^2 T at low frequencies, falling as sinc^2(f T), so a white density e_n needs sigma = e_n / sqrt(2 T). At tt, e_n = 24.2 nV/rtHz gives sigma = 24.2 nV / sqrt(800 ns) = 27.0 uV.
 
 The step keeps only part of the white noise that reaches the hold. The bench takes the hold's transfer from the vmid source out of a second .noise in the same state and computes white_kept, the share of the white noise power at the hold that the sinc^2 shape keeps. The white sigma is raised by 1 / sqrt(white_kept). At tt white_kept is 0.929 at the 0.5 pF setting and 0.892 at 1 pF, where the noise gain is lower and the loop faster. Our own row output_noise_step_kept holds it above 0.8 at every corner, so that the correction stays small.
 
-| Step | white_kept at tt, 0.5 pF | CPU of the bench at tt, reltol 1e-4 |
+The table was made with the first version of the bench, whose sources stepped every 400 ns through the whole cycle with trapezoidal steps.
+
+| Step | white_kept at tt, 0.5 pF | CPU of the first version at tt, reltol 1e-4 |
 |---|---|---|
 | 25 ns | 0.9996 | |
 | 50 ns | 0.998 | |
@@ -41,13 +43,25 @@ The step keeps only part of the white noise that reaches the hold. The bench tak
 
 The shares come from an .ac scratch deck of the amplify state at tt, integrated from 1 kHz, and agree with the bench's own figure at 400 ns. The CPU times are `time ngspice -b` of whole scratch runs of the bench at tt, seed 1, with the step changed, run side by side with two other ngspice runs (2026-12-23). Each step of every source is a breakpoint, after which ngspice restarts with a tenth of its last step, so the cost follows the number of steps.
 
-The flicker part is the sum of four first-order sections with corners at 100 Hz, 1 kHz, 10 kHz and 100 kHz, each fed by a trrandom source of its own. A section fed by a density a^2 carries a^2 fc pi / 2 in all, which equals one decade of a 1/f density K / f (K ln 10) when a^2 = (2 ln 10 / pi) K / fc, that is 1.466 times the flicker density at the section's corner. The bench sets each section to 1.466 times the flicker density that .noise gives at its corner. By hand, for a 1/f density the sections a decade apart then sum to 1.466 x 0.720 = 1.055 of it at each corner and 1.466 x 0.645 = 0.946 of it halfway between, so the synthesis ripples by 5.5 % (0.23 dB) around the density. Below 100 Hz it flattens, where the 30 us between reset and sample remove it in any case.
+The flicker part is the sum of four first-order sections with corners at 100 Hz, 1 kHz, 10 kHz and 100 kHz, each fed by a trrandom source of its own. A section fed by a density a^2 carries a^2 fc pi / 2 in all, which equals one decade of a 1/f density K / f (K ln 10) when a^2 = (2 ln 10 / pi) K / fc, that is 1.466 times the flicker density at the section's corner. The bench sets each section to 1.466 times the flicker density that .noise gives at its corner. By hand, for a 1/f density the sections a decade apart then sum to 1.466 x 0.720 = 1.055 of it at each corner and 1.466 x 0.645 = 0.946 of it halfway between, so the synthesis ripples by 5.5 % (0.23 dB) around the density. Below 100 Hz it flattens, where the 30 us between reset and sample remove it in any case. A section's source holds each value for a step T, which multiplies its density by sinc^2(f T) and takes away the tail above its corner that fills the next decade. The sections at 100 Hz, 1 kHz and 10 kHz step every 40 us, 8 us and 2 us, and by hand their sum then stays within 2 % of the sum on 400 ns steps from 100 Hz to 1 MHz. Steps of 400 us, 40 us and 4 us, tried first, lost 7 % to 8 % of the density between 3 kHz and 100 kHz. The section at 100 kHz takes its values from the slots of the windows below.
 
 S1's noise is a current between gout and inn, gated by reset, in parallel with S1 itself, which is noiseless in a transient. Its density is sqrt(4kT / R), with R S1's resistance in the reset state. With reset closed the loop holds both ends of S1 at vmid, and a 30 nA test current into inn flows through S1 alone and moves gout, so R is the change of v(gout) - v(inn) over 30 nA between two operating points. kT comes from .noise of a plain 1 MOhm resistor in the bench, so it follows the corner's temperature. Both of S1's parts, the closed transmission gate at zero drain-source voltage and the rhigh chain, have thermal noise of 4kT / R and no flicker noise that .noise shows. At tt, R is 1.5648 MOhm and the density 1.0292e-13 A/rtHz. A first version took the density from .noise of a closed replica of the reset_switch cell in the bench, which gave 1.5649 MOhm and 1.0292e-13 A/rtHz, but a cell instantiated in the bench is simulated from its extraction, and with the extracted S1 the transient at ff_hot had not finished after 30 minutes.
 
-All sources step on one grid, which starts at 0.5123 us. Grids of different steps, whose steps fall nanoseconds apart, and a source stepping within a few nanoseconds of a control edge both stopped the transient with "timestep too small" in scratch runs. The controls change on a 50 ns lattice, so the grid keeps at least 12.3 ns from every edge.
+Grids of different steps whose steps fall nanoseconds apart, and a source stepping within a few nanoseconds of a control edge, both stopped the transient with "timestep too small" in scratch runs. Two breakpoints a rounding error apart also cost a restart each. The controls change on a 50 ns lattice, and every grid lies 12.3 ns past it and at least 62.3 ns from every edge of reset, sample and the drive: the 400 ns grid starts at 0.5123 us, and the three flicker sections at 0.6123 us, 0.7123 us and 0.8123 us, so that no two grids that step at the same time come closer than 100 ns. A first layout of the windows below, with 2 us slots from 10.0623 us, 12.3 ns after reset closes, stopped the transient at the 1 pF setting at fs_hot and sf_hot with "timestep too small" at 110.062 us (scratch runs of 2026-12-23).
 
-trnoise does not repeat under a seed in ngspice 45, so a figure from it would be a random draw (design review R18). It serves only in the static check below, with the same white amplitude (trnoise interpolates between its values, which leaves the low-frequency density at 2 NA^2 NT) and with its own 1/f generator. We take that generator's one-sided density as NAMP^2 / (pi f) for an exponent of 1, well below 1 / NT, so NAMP = sqrt(pi K), with K the flicker density at 1 kHz times 1 kHz. The static check holds the whole trnoise figure to .noise, but the 1/f part is a small share of it, so that check says little about this factor.
+## Windows
+
+A1's white noise and S1's noise reach the held output only shortly before reset opens and before sample opens. While reset is closed, A1 holds inn at vmid and S1's noise current flows through S1 and C1 in parallel, so the charge that S1 leaves on inn when it opens follows A1's white part and S1's current through one pole, tau = R C1: 1.56 MOhm x 0.5 pF = 0.78 us at tt at the 0.5 pF setting, 1.56 us at 1 pF. While reset is open, inn's charge stays as it is, and noise at A1's input moves gout only for as long as it lasts. While sample is open the hold keeps what it took, and while it is closed it forgets what came before within a few of S4's time constants. So these sources matter only in two windows of each cycle: the reset window, the last 10 us before reset opens, from 30.1123 us to 40.1123 us, at least 4 time constants of R C1 at every corner, and the sample window, while sample is closed, from 69.7123 us to 80.1123 us. Outside the windows they are zero.
+
+The windows save time points. Each step of a source is a breakpoint, after which ngspice restarts with first-order integration at a tenth of its last step and needs about ten points to grow back. In the first version, whose sources stepped every 400 ns through the whole cycle, those restarts took most of the transient: 2.7 cycles at tt took 10600 time points, and 3709 with the sources' breakpoints removed (scratch runs of 2026-12-23).
+
+Within both windows the sources keep the 400 ns grid of the first version, with the same phase at the instants where reset and sample open, so what they bring to the hold is as before, and white_kept applies as before. The 100 kHz flicker section, whose time constant is 1.6 us, takes its values from slots too, starting 4.8 us, three time constants, before each window, so its variance there has reached 99.75 % of its full value. A first layout with 2 us slots over the whole reset phase assumed that the charge on inn follows a pole at R (C1 + Cg), ten times slower; it read S1's share alone at 79.9 uV instead of 111.1 uV (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23), which showed the pole to be R C1.
+
+Each slot is a trrandom source that draws once a cycle, as its slot opens, and a behavioural current that passes it on only within its slot, gated on the time within the cycle. At the breakpoint itself a trrandom source still holds its old value and the gate is still shut, and both change in the first step after it, as a trrandom source on its own does (a scratch deck of two sources and a gate, 2026-12-23). Two more sources step where the windows close, so that every slot ends on a breakpoint. benches/noise_slots.sh writes the slot sources into benches/channel_noise.sp from benches/channel_noise.in, sign-off's rebuilt check holds the committed deck to its output, and tests/noise_bench.rs holds the slots off the control edges and the windows' ends where reset and sample open.
+
+tests/noise_channel.rs runs the claim on the transistor channel at tt, with every source off and a pulse of 10 mV for 400 ns on A1's input in the second cycle. Within the sample window the pulse moves the mean of the two held readings by 15.1 mV; starting 0.9 us before the reset window it moves it by 0.0 uV, between the windows by 1.0 uV, and after sample opens by 0.0 uV, where the test allows 1 % of the first (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23; the bench prints the mean to 1 uV). A1's flicker sections other than the 100 kHz one run through the whole cycle, because the 30 us between reset and sample correlate them.
+
+Values held for 400 ns against the pole of R C1 keep only part of S1's frozen noise, in this version as in the first. For one pole with a = 400 ns / tau, a value held from a slot's start that freezes a fraction p into the slot keeps (1 - e^(-p a))^2 + e^(-2 p a) (1 - e^-a)^2 / (1 - e^(-2a)) of sigma^2 against a / 2 for white noise of the same density. Reset opens 0.7 of the way into its slot, which keeps 0.84 of the power at the 0.5 pF setting (a = 0.51) and 0.91 at 1 pF (a = 0.26). S1's share is not raised for that, so it reads about 8 % low at the 0.5 pF setting. A1's white part in the reset window carries the same 1 / sqrt(white_kept) as in the sample window (0.93 at tt), which roughly makes up for it there.
 
 ## Static check
 
@@ -57,11 +71,11 @@ The check reads the hold rather than gout. gout's noise reaches well past 1 MHz,
 
 ## Switching bench
 
-The transient follows the thesis timing of channel_gain. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls from 2.5 V to 1.5 V at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. Every cycle steps, so the held output sits at VMID + 2 V = 2.5 V at the 0.5 pF setting and 1.5 V at 1 pF, and each cycle's reading is the held output 1 us before the next sample. The transient starts with reset and sample closed, so the operating point has a path to inn and the hold starts at the gain stage's level. The bench runs 32 cycles at the 0.5 pF setting and 16 at 1 pF (design review R19), at reltol 1e-5 with gear integration and a 100 ns maximum step. The cycle counts are .param lines, so benches/noise_by_hand.sh can change them.
+The transient follows the thesis timing of channel_gain. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls from 2.5 V to 1.5 V at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. Every cycle steps, so the held output sits at VMID + 2 V = 2.5 V at the 0.5 pF setting and 1.5 V at 1 pF, and each cycle's reading is the held output 1 us before the next sample. The transient starts with reset and sample closed, so the operating point has a path to inn and the hold starts at the gain stage's level. The bench runs 32 cycles at the 0.5 pF setting and 16 at 1 pF (design review R19), at reltol 1e-5 with gear integration and a 400 ns maximum step, the slots' step. The 100 ns step of the other channel benches would bind outside the windows, where the truncation error sets the step; with the same seed, 2.7 cycles of an earlier layout of the windows read 405.2 uV of held rms at 400 ns and 405.9 uV at 100 ns, for 4248 time points against 5351 (scratch runs of 2026-12-23). The cycle counts are .param lines, so benches/noise_by_hand.sh can change them.
 
 A setting whose transient does not finish, or has fewer than two cycles, prints none of its figures, and inn's range is printed only when every setting was read. tests/noise_bench.rs runs the bench as it is around a behavioural channel. A1's noise there is the thermal noise of 10 Ohm in series with its input, A2's that of 1 kOhm into the 10 pF load, C3 is 2 pF, and a pattern of plus and minus 200 uV, twice that at 1 pF, is added to the held output. Every printed term follows its closed form: the white density within 1 % of sqrt(4kT R), S1's resistance and density within 0.2 % of 1 MOhm and sqrt(4kT / 1 MOhm), the injection gains 8 and 4, C3, kT/C3 within 0.3 %, A2 up to 100 MHz and up to 1 MHz within 2 % of kT/C times (2 / pi) atan(f / fp), the raised pattern within 0.5 %, and the total and dr_db. Patterns of 395.5 uV and 388 uV print vn_rms just above and just below 500 uV. A dip of inn in either setting, in either order, is the printed inn_min, a setting that cannot be solved prints none of its figures, and one cycle is refused.
 
-The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the bench at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear reads 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold.
+The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the bench at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear read 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold. Gear at 1e-4 was tried for its time on the first version: it read within 2 % of 1e-5 at seven corners, but at ff_cold it read 670.6 uV against 287.0 uV and took 637 s, and with every source off it had not passed 44 us at ff_cold after 7 minutes (scratch runs of 2026-12-23), so the bench stays at 1e-5. With every source off the windowed bench at tt spreads its 32 readings by 0.37 uV rms (`benches/noise_by_hand.sh tt 1 32 0 quiet`, 2026-12-23).
 
 ## A2's noise
 
@@ -89,36 +103,38 @@ These are scratch decks of the follower on an ideal input source with the loop b
 
 ## Results
 
-From scratch runs of the committed bench at every corner on 2026-12-23, seed 1 as in sign-off, each the run.sp that `signoff sim signoff/channel.toml channel_noise --corner CORNER --schematic` writes, with gear integration, on the schematic. Figures in uV, dr_db in dB.
+From scratch runs of the committed bench at every corner on 2026-12-23, seed 1 as in sign-off, each the corner's header from the run.sp that signoff writes followed by benches/channel_noise.sp, on the schematic. Figures in uV, dr_db in dB.
 
 | Corner | vn_held | vn_ktc | vn_a2 | vn_a2_1m | vn_rms | dr_db | vn_held_fb1p | vn_a2_fb1p | vn_rms_fb1p | dr_db at 1 pF | white_kept, 0.5 / 1 pF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 251.6 | 40.0 | 163.5 | 21.8 | 302.7 | 70.60 | 221.4 | 175.5 | 285.4 | 71.11 | 0.929 / 0.892 |
-| ss_hot | 251.4 | 42.2 | 175.6 | 25.7 | 309.5 | 70.40 | 245.7 | 185.1 | 310.5 | 70.37 | 0.945 / 0.914 |
-| ss_cold | 174.5 | 34.1 | 143.2 | 18.9 | 228.3 | 73.05 | 182.5 | 153.0 | 240.7 | 72.59 | 0.949 / 0.923 |
-| ff_hot | 354.2 | 45.1 | 172.2 | 24.6 | 396.4 | 68.25 | 265.4 | 177.6 | 322.5 | 70.05 | 0.900 / 0.845 |
-| ff_cold | 243.4 | 36.5 | 147.7 | 17.9 | 287.0 | 71.06 | 191.9 | 157.4 | 250.9 | 72.23 | 0.904 / 0.858 |
-| sf_hot | 295.3 | 43.6 | 173.6 | 25.4 | 345.3 | 69.45 | 250.0 | 181.8 | 312.2 | 70.33 | 0.927 / 0.886 |
-| sf_cold | 202.2 | 35.2 | 145.3 | 18.7 | 251.5 | 72.21 | 185.2 | 155.7 | 244.5 | 72.45 | 0.932 / 0.898 |
-| fs_hot | 297.2 | 43.6 | 176.7 | 24.7 | 348.5 | 69.37 | 251.6 | 184.8 | 315.2 | 70.24 | 0.927 / 0.886 |
-| fs_cold | 202.3 | 35.3 | 145.3 | 18.2 | 251.5 | 72.20 | 186.0 | 155.1 | 244.8 | 72.44 | 0.932 / 0.898 |
+| tt | 280.2 | 40.0 | 163.5 | 21.8 | 326.8 | 69.93 | 158.3 | 175.5 | 239.8 | 72.62 | 0.929 / 0.892 |
+| ss_hot | 279.9 | 42.2 | 175.6 | 25.6 | 333.1 | 69.76 | 166.3 | 185.1 | 252.5 | 72.17 | 0.945 / 0.913 |
+| ss_cold | 199.5 | 34.1 | 143.2 | 18.9 | 247.9 | 72.33 | 121.9 | 153.0 | 198.6 | 74.26 | 0.949 / 0.923 |
+| ff_hot | 404.0 | 45.1 | 172.2 | 24.6 | 441.5 | 67.32 | 198.5 | 177.6 | 270.1 | 71.59 | 0.900 / 0.845 |
+| ff_cold | 273.9 | 36.5 | 147.7 | 17.9 | 313.3 | 70.30 | 144.1 | 157.4 | 216.5 | 73.51 | 0.904 / 0.858 |
+| sf_hot | 327.5 | 43.6 | 173.6 | 25.4 | 373.2 | 68.78 | 180.2 | 181.8 | 259.7 | 71.93 | 0.927 / 0.886 |
+| sf_cold | 226.6 | 35.2 | 145.3 | 18.7 | 271.5 | 71.54 | 132.1 | 155.7 | 207.3 | 73.89 | 0.931 / 0.898 |
+| fs_hot | 330.2 | 43.6 | 176.7 | 24.7 | 377.0 | 68.69 | 181.3 | 184.8 | 262.5 | 71.83 | 0.927 / 0.886 |
+| fs_cold | 227.2 | 35.3 | 145.3 | 18.2 | 272.0 | 71.53 | 132.5 | 155.1 | 207.1 | 73.89 | 0.932 / 0.898 |
 
-output_noise holds at every corner, at worst 396.4 uV at ff_hot, and output_noise_fb1p at worst 322.5 uV, also at ff_hot. inn stays between 0.447 V and 0.550 V. The stretch row dynamic_range is missed at six corners, at worst 68.25 dB at ff_hot against 72 dB. A2's own noise (143 uV to 186 uV, nearly all above 1 MHz) and the held term would each have to fall by about half to reach 72 dB, 257 uV in all. The injection gain is 9.12 at tt and 9.90 at ff_hot at the 0.5 pF setting.
+output_noise holds at every corner, at worst 441.5 uV at ff_hot, and output_noise_fb1p at worst 270.1 uV, also at ff_hot. inn stays between 0.447 V and 0.550 V. The stretch row dynamic_range is missed at seven corners at the 0.5 pF setting, at worst 67.32 dB at ff_hot against 72 dB. A2's own noise (143 uV to 186 uV, nearly all above 1 MHz) and the held term would each have to fall by about half to reach 72 dB, 257 uV in all. The injection gain is 9.12 at tt and 9.90 at ff_hot at the 0.5 pF setting.
 
-These runs took 627 s to 685 s of ngspice analysis time a corner, with 20 runs sharing 8 cores, which inflates a run's time. Without sharing, the trapezoidal bench at reltol 1e-4 took 163 s at tt, and at 1e-5 six cycles cost 1.48 times what they cost at 1e-4, so the bench is near 4 CPU-minutes a corner on the schematic, over the plan's 2.5 CPU-minutes a corner for the extracted channel. CI prints each run's analysis time.
+The first version of the bench, with its sources stepping every 400 ns through the whole cycle, read 396.4 uV at ff_hot and 302.7 uV at tt at seed 1. A change of the sources changes the draw that a seed gives, and the spread over seeds below, about 7 % of the figure at 32 cycles, covers the difference. The 1 pF setting read lower with the windows at every corner at seed 1 (158.3 uV of vn_held at tt against 221.4 uV); with 16 cycles its figure carries a standard error of 18 %, and at seeds 2 to 4 the two versions read the same 111 uV of held rms at tt on average at the 1 pF setting (114.1, 130.6 and 88.3 uV before, 109.5, 101.0 and 122.8 uV with the windows), so the first version's seed 1 drew high. S1's share alone at the 0.5 pF setting, 32 cycles, read 111.1, 101.1 and 92.0 uV before and 81.8, 100.8 and 104.4 uV with the windows at seeds 1 to 3 (scratch runs of both benches at tt on 2026-12-23).
+
+@CPU@
 
 ## Static check results
 
 | Corner | ratio_repeatable | ratio_trnoise |
 |---|---|---|
-| tt | 0.998 | 0.962 |
-| ff_hot | 1.012 | 0.945 |
+| tt | 0.995 | 0.975 |
+| ff_hot | 0.989 | 1.030 |
 
-From the same kind of scratch runs of benches/noise_static.sp with gear on 2026-12-23. trnoise's figure moves from run to run (0.92 and 0.96 at tt in two runs).
+From scratch runs of the committed benches/noise_static.sp on 2026-12-23, each the corner's header from the run.sp that signoff writes followed by the bench. With its first flicker steps the check read 0.998 and 1.012. The ratio moves from seed to seed by more than the 3.5 % that white noise alone would leave, because the flicker sections hold few independent values in 1 ms: at tt the first version read 0.875 and 0.953 at seeds 2 and 3, and the version with flicker steps of 400 us, 40 us and 4 us read 1.024 and 0.992. trnoise's figure is a new draw in every run.
 
 ## Hand checks
 
-tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 against 9.0043 by hand at the 0.5 pF setting and 4.5617 against 4.5021 at 1 pF, with 505.6 fF of A1 input capacitance from its operating point and units of 125.12 fF. The hold node's capacitance reads 2595.7 fF against 2002.0 fF of C3 and 565.4 fF of A2's input capacitance at 2.498 V, and kT/C3 is sqrt(kT / C) of that capacitance. With A1's sources off, S1 alone leaves 113.6 uV of held rms over 32 cycles against sqrt(kT / Cf) = 91.0 uV (the test allows 30 %). Those three figures are from the trapezoidal bench at reltol 1e-4 (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23), where the solver's 28 uV floor is part of S1's figure.
+tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 against 9.0043 by hand at the 0.5 pF setting and 4.5617 against 4.5021 at 1 pF, with 505.6 fF of A1 input capacitance from its operating point and units of 125.12 fF. The hold node's capacitance reads 2595.7 fF against 2002.0 fF of C3 and 565.4 fF of A2's input capacitance at 2.498 V, and kT/C3 is sqrt(kT / C) of that capacitance. With A1's sources off, S1 alone leaves 81.8 uV of held rms over 32 cycles against sqrt(kT / Cf) = 91.0 uV (the test allows 30 %), and seeds 2 and 3 read 100.8 and 104.4 uV (`cargo test --release --locked --test noise_channel -- --nocapture` and scratch runs, 2026-12-23). The windows' test is in "Windows" above.
 
 ## Spread over seeds and the long run
 
