@@ -75,7 +75,7 @@ The transient follows the thesis timing of channel_gain. A cycle lasts 100 us an
 
 A setting whose transient does not finish, or has fewer than two cycles, prints none of its figures, and inn's range is printed only when every setting was read. tests/noise_bench.rs runs the bench as it is around a behavioural channel. A1's noise there is the thermal noise of 10 Ohm in series with its input, A2's that of 1 kOhm into the 10 pF load, C3 is 2 pF, and a pattern of plus and minus 200 uV, twice that at 1 pF, is added to the held output. Every printed term follows its closed form: the white density within 1 % of sqrt(4kT R), S1's resistance and density within 0.2 % of 1 MOhm and sqrt(4kT / 1 MOhm), the injection gains 8 and 4, C3, kT/C3 within 0.3 %, A2 up to 100 MHz and up to 1 MHz within 2 % of kT/C times (2 / pi) atan(f / fp), the raised pattern within 0.5 %, and the total and dr_db. Patterns of 395.5 uV and 388 uV print vn_rms just above and just below 500 uV. A dip of inn in either setting, in either order, is the printed inn_min, a setting that cannot be solved prints none of its figures, and one cycle is refused.
 
-The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the bench at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear read 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold. Gear at 1e-4 was tried for its time on the first version: it read within 2 % of 1e-5 at seven corners, but at ff_cold it read 670.6 uV against 287.0 uV and took 637 s, and with every source off it had not passed 44 us at ff_cold after 7 minutes (scratch runs of 2026-12-23), so the bench stays at 1e-5. With every source off the windowed bench at tt spreads its 32 readings by 0.37 uV rms (`benches/noise_by_hand.sh tt 1 32 0 quiet`, 2026-12-23).
+The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the first version at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear read 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold. Gear at 1e-4 was tried for its time on the first version: it read within 2 % of 1e-5 at seven corners, but at ff_cold it read 670.6 uV against 287.0 uV and took 637 s, and with every source off it had not passed 44 us at ff_cold after 7 minutes (scratch runs of 2026-12-23), so the bench stays at 1e-5. With every source off the windowed bench at tt spreads its 32 readings by 0.37 uV rms (`benches/noise_by_hand.sh tt 1 32 0 quiet`, 2026-12-23).
 
 ## A2's noise
 
@@ -121,7 +121,7 @@ output_noise holds at every corner, at worst 441.5 uV at ff_hot, and output_nois
 
 The first version of the bench, with its sources stepping every 400 ns through the whole cycle, read 396.4 uV at ff_hot and 302.7 uV at tt at seed 1. A change of the sources changes the draw that a seed gives, and the spread over seeds below, about 7 % of the figure at 32 cycles, covers the difference. The 1 pF setting read lower with the windows at every corner at seed 1 (158.3 uV of vn_held at tt against 221.4 uV); with 16 cycles its figure carries a standard error of 18 %, and at seeds 2 to 4 the two versions read the same 111 uV of held rms at tt on average at the 1 pF setting (114.1, 130.6 and 88.3 uV before, 109.5, 101.0 and 122.8 uV with the windows), so the first version's seed 1 drew high. S1's share alone at the 0.5 pF setting, 32 cycles, read 111.1, 101.1 and 92.0 uV before and 81.8, 100.8 and 104.4 uV with the windows at seeds 1 to 3 (scratch runs of both benches at tt on 2026-12-23).
 
-@CPU@
+On one core of its own, with CI's run on two other cores, the bench took 217 s of analysis at tt, against 314 s for the first version at reltol 1e-5 with gear (the run.sp of each at tt, 2026-12-23). The runs of the table above took 195 s to 340 s each, with up to eleven runs sharing eight cores. The bench is therefore over the 3 CPU-minutes a corner that design review R7 sets for the extracted channel, and over the plan's 2.5, already on the schematic. The windows cut the source steps from 250 to about 155 a cycle. Of what is left, the 10 kHz section's 2 us grid brings 50 steps a cycle, the 100 kHz section's lead before each window 24, and the reset window's first 4 us 10; a 4 us grid for the 10 kHz section, which loses 7 % of the flicker density between 30 kHz and 100 kHz, a reset window of 6 us, still 2.6 time constants of R C1 at the slowest corner, and no lead, which leaves the 100 kHz section at about 85 % of its variance where the hold takes its value, would take off about half of them. None of these is made yet.
 
 ## Static check results
 
@@ -138,6 +138,6 @@ tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 aga
 
 ## Spread over seeds and the long run
 
-`make noise-seeds` at reltol 1e-5 with trapezoidal steps (before the change to gear) gave vn_rms at the 0.5 pF setting of 302.4, 307.6, 302.5, 259.2 and 305.0 uV at tt for seeds 1 to 5, a mean of 295.3 uV and a standard deviation of 20.3 uV, and 395.5, 378.3 and 399.8 uV at ff_hot for seeds 1 to 3 (the rest were stopped for lack of time). With the earlier bench at reltol 1e-4, ff_hot gave 400.5, 376.7, 394.3, 350.7 and 414.9 uV for seeds 1 to 5, a standard deviation of 24.7 uV. The CI figure at ff_hot, 396.4 uV, is then about 4 standard deviations under 500 uV, and the one at tt about 10.
+`make noise-seeds` (2026-12-23) gave vn_rms at the 0.5 pF setting of 326.8, 321.4, 309.6, 362.7 and 274.8 uV at tt for seeds 1 to 5, a mean of 319.1 uV and a standard deviation of 31.7 uV, and 441.5, 438.3, 394.9, 494.8 and 343.6 uV at ff_hot, a mean of 422.6 uV and a standard deviation of 56.6 uV. Each figure carries the raise by two standard errors. The CI figure, seed 1, is 1.0 standard deviation under 500 uV at ff_hot and 5.5 at tt, so at ff_hot the row's margin is about one spread: a seed of five came within 5.2 uV of the row. The first version read 295.3 uV on average at tt (standard deviation 20.3 uV, trapezoidal steps at 1e-5) and 387.4 uV at ff_hot (24.7 uV, the earlier bench at 1e-4), 8 % and 9 % under the windowed bench, which is 1.4 and 1.3 standard errors of the difference, so five seeds do not tell whether the two differ.
 
-The run of 256 cycles at tt (`make noise-long`) was made with the earlier bench at reltol 1e-4 with a replica of S1: its held rms was 197.5 uV against 207.4 uV over the first 32 cycles, inside the 32-cycle figure's two standard errors (25 %), and its vn_rms of 273.0 uV is under the 32-cycle figure of 309.0 uV. It took 1047 s of analysis time with other runs sharing the cores. The long run of the committed bench has not been made, so noise:long_run stays in signoff/pending.
+The run of 256 cycles at tt, seed 1 (`make noise-long`, 2026-12-23), read 200.4 uV of held rms against 224.1 uV over its first 32 cycles, which are the CI run's, inside the 32-cycle figure's two standard errors (25 %), and its vn_rms of 275.5 uV is under the CI figure of 326.8 uV. It took 1159 s of analysis time with up to ten other runs sharing eight cores.
