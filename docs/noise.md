@@ -59,7 +59,7 @@ Within both windows the sources keep the 400 ns grid of the first version, with 
 
 Each slot is a trrandom source that draws once a cycle, as its slot opens, and a behavioural current that passes it on only within its slot, gated on the time within the cycle. At the breakpoint itself a trrandom source still holds its old value and the gate is still shut, and both change in the first step after it, as a trrandom source on its own does (a scratch deck of two sources and a gate, 2026-12-23). Two more sources step where the windows close, so that every slot ends on a breakpoint. benches/noise_slots.sh writes the slot sources into benches/channel_noise.sp from benches/channel_noise.in, sign-off's rebuilt check holds the committed deck to its output, and tests/noise_bench.rs holds the slots off the control edges and the windows' ends where reset and sample open.
 
-tests/noise_channel.rs runs the claim on the transistor channel at tt, with every source off and a pulse of 10 mV for 400 ns on A1's input in the second cycle. Within the sample window the pulse moves the mean of the two held readings by 15.1 mV; starting 0.9 us before the reset window it moves it by 0.0 uV, between the windows by 1.0 uV, and after sample opens by 0.0 uV, where the test allows 1 % of the first (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23; the bench prints the mean to 1 uV). A1's flicker sections other than the 100 kHz one run through the whole cycle, because the 30 us between reset and sample correlate them.
+tests/noise_channel.rs runs the claim on the transistor channel at tt, with every source off and a pulse of 10 mV for 400 ns on A1's input in the second cycle. Within the sample window the pulse moves the mean of the two held readings by 15.07 mV; starting 0.9 us before the reset window, between the windows and after sample opens it moves it by 0.0 uV, where the test allows 1 % of the first (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23; the bench prints the mean to 1 uV). A1's flicker sections other than the 100 kHz one run through the whole cycle, because the 30 us between reset and sample correlate them.
 
 Values held for 400 ns against the pole of R C1 keep only part of S1's frozen noise, in this version as in the first. For one pole with a = 400 ns / tau, a value held from a slot's start that freezes a fraction p into the slot keeps (1 - e^(-p a))^2 + e^(-2 p a) (1 - e^-a)^2 / (1 - e^(-2a)) of sigma^2 against a / 2 for white noise of the same density. Reset opens 0.7 of the way into its slot, which keeps 0.84 of the power at the 0.5 pF setting (a = 0.51) and 0.91 at 1 pF (a = 0.26). S1's share is not raised for that, so it reads about 8 % low at the 0.5 pF setting. A1's white part in the reset window carries the same 1 / sqrt(white_kept) as in the sample window (0.93 at tt), which roughly makes up for it there.
 
@@ -75,7 +75,7 @@ The transient follows the thesis timing of channel_gain. A cycle lasts 100 us an
 
 A setting whose transient does not finish, or has fewer than two cycles, prints none of its figures, and inn's range is printed only when every setting was read. tests/noise_bench.rs runs the bench as it is around a behavioural channel. A1's noise there is the thermal noise of 10 Ohm in series with its input, A2's that of 1 kOhm into the 10 pF load, C3 is 2 pF, and a pattern of plus and minus 200 uV, twice that at 1 pF, is added to the held output. Every printed term follows its closed form: the white density within 1 % of sqrt(4kT R), S1's resistance and density within 0.2 % of 1 MOhm and sqrt(4kT / 1 MOhm), the injection gains 8 and 4, C3, kT/C3 within 0.3 %, A2 up to 100 MHz and up to 1 MHz within 2 % of kT/C times (2 / pi) atan(f / fp), the raised pattern within 0.5 %, and the total and dr_db. Patterns of 395.5 uV and 388 uV print vn_rms just above and just below 500 uV. A dip of inn in either setting, in either order, is the printed inn_min, a setting that cannot be solved prints none of its figures, and one cycle is refused.
 
-The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the first version at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear read 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold. Gear at 1e-4 was tried for its time on the first version: it read within 2 % of 1e-5 at seven corners, but at ff_cold it read 670.6 uV against 287.0 uV and took 637 s, and with every source off it had not passed 44 us at ff_cold after 7 minutes (scratch runs of 2026-12-23), so the bench stays at 1e-5. With every source off the windowed bench at tt spreads its 32 readings by 0.37 uV rms (`benches/noise_by_hand.sh tt 1 32 0 quiet`, 2026-12-23).
+The transient's own error is part of every reading, which is why the bench runs at reltol 1e-5 like channel_gain, and with gear integration. At 1e-4, with every source off, the first version at tt spread its 32 held readings by 28.1 uV rms, and at seed 2 (`benches/noise_by_hand.sh tt 2 32 0`) the transient stopped at tt with "timestep too small" as sample closed in the first cycle. At 1e-5 that seed runs through, and six cycles at seed 1 read 155.6 uV of held rms against 162.1 uV at 1e-4, for 45.4 s of analysis against 30.8 s (scratch runs of the bench on 2026-12-23). With every source off the spread at 1e-5 is 1.4 uV (same kind of run, trapezoidal). With trapezoidal steps at 1e-5 the transient at fs_cold, seed 1, stopped with "timestep too small" at 155.7 us (`signoff sim signoff/channel.toml channel_noise --corner fs_cold --schematic`, 2026-12-23), and with gear it ran through at every corner. Gear damps fast components slightly, but the static check with gear read 0.998 at tt and 1.012 at ff_hot, as with trapezoidal steps (0.997 and 1.010), so the damping is well under the check's 3.5 % standard error in the band that reaches the hold. Gear at 1e-4 was tried for its time on the first version: it read within 2 % of 1e-5 at seven corners, but at ff_cold it read 670.6 uV against 287.0 uV and took 637 s, and with every source off it had not passed 44 us at ff_cold after 7 minutes (scratch runs of 2026-12-23), so the bench stays at 1e-5. Every node has a 1 TOhm shunt (rshunt). Without it the operating point of the 1 pF setting at sf_cold failed in sign-off with a singular matrix at a node of S1's resistor chain, which floats between the open gate and inn, and ngspice's gmin and source stepping both failed (the whole sign-off under `taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-23). The same deck ran through in scratch runs with the kit's own start-up file, which loads the OSDI models in another order than signoff's, so the matrix was only just singular; with the shunt the warning is gone, and two cycles at sf_cold read 667.42 uV against 667.50 uV without it. The shunt carries 2.5 V / 1 TOhm = 2.5 pA off the hold, 0.1 mV a cycle, the same in every cycle. With every source off the windowed bench at tt spreads its 32 readings by 0.37 uV rms (`benches/noise_by_hand.sh tt 1 32 0 quiet`, 2026-12-23, before the shunt).
 
 ## A2's noise
 
@@ -103,41 +103,41 @@ These are scratch decks of the follower on an ideal input source with the loop b
 
 ## Results
 
-From scratch runs of the committed bench at every corner on 2026-12-23, seed 1 as in sign-off, each the corner's header from the run.sp that signoff writes followed by benches/channel_noise.sp, on the schematic. Figures in uV, dr_db in dB.
+From scratch runs of the committed bench at every corner on 2026-12-23, seed 1 as in sign-off, each the corner's header from the run.sp that signoff writes followed by benches/channel_noise.sp, run with signoff's start-up file, on the schematic. Figures in uV, dr_db in dB.
 
 | Corner | vn_held | vn_ktc | vn_a2 | vn_a2_1m | vn_rms | dr_db | vn_held_fb1p | vn_a2_fb1p | vn_rms_fb1p | dr_db at 1 pF | white_kept, 0.5 / 1 pF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 280.2 | 40.0 | 163.5 | 21.8 | 326.8 | 69.93 | 158.3 | 175.5 | 239.8 | 72.62 | 0.929 / 0.892 |
-| ss_hot | 279.9 | 42.2 | 175.6 | 25.6 | 333.1 | 69.76 | 166.3 | 185.1 | 252.5 | 72.17 | 0.945 / 0.913 |
-| ss_cold | 199.5 | 34.1 | 143.2 | 18.9 | 247.9 | 72.33 | 121.9 | 153.0 | 198.6 | 74.26 | 0.949 / 0.923 |
-| ff_hot | 404.0 | 45.1 | 172.2 | 24.6 | 441.5 | 67.32 | 198.5 | 177.6 | 270.1 | 71.59 | 0.900 / 0.845 |
-| ff_cold | 273.9 | 36.5 | 147.7 | 17.9 | 313.3 | 70.30 | 144.1 | 157.4 | 216.5 | 73.51 | 0.904 / 0.858 |
-| sf_hot | 327.5 | 43.6 | 173.6 | 25.4 | 373.2 | 68.78 | 180.2 | 181.8 | 259.7 | 71.93 | 0.927 / 0.886 |
-| sf_cold | 226.6 | 35.2 | 145.3 | 18.7 | 271.5 | 71.54 | 132.1 | 155.7 | 207.3 | 73.89 | 0.931 / 0.898 |
-| fs_hot | 330.2 | 43.6 | 176.7 | 24.7 | 377.0 | 68.69 | 181.3 | 184.8 | 262.5 | 71.83 | 0.927 / 0.886 |
-| fs_cold | 227.2 | 35.3 | 145.3 | 18.2 | 272.0 | 71.53 | 132.5 | 155.1 | 207.1 | 73.89 | 0.932 / 0.898 |
+| tt | 279.7 | 40.0 | 163.2 | 21.9 | 326.3 | 69.94 | 158.0 | 175.5 | 239.6 | 72.63 | 0.929 / 0.891 |
+| ss_hot | 279.3 | 42.1 | 174.6 | 25.6 | 332.1 | 69.79 | 165.9 | 184.9 | 252.0 | 72.19 | 0.945 / 0.913 |
+| ss_cold | 199.3 | 33.9 | 141.5 | 18.6 | 246.8 | 72.37 | 121.8 | 152.9 | 198.5 | 74.26 | 0.949 / 0.923 |
+| ff_hot | 403.7 | 45.3 | 171.2 | 24.6 | 440.8 | 67.33 | 198.4 | 176.7 | 269.5 | 71.61 | 0.900 / 0.845 |
+| ff_cold | 273.0 | 36.6 | 147.4 | 18.0 | 312.4 | 70.32 | 144.1 | 158.3 | 217.2 | 73.48 | 0.904 / 0.858 |
+| sf_hot | 327.2 | 43.7 | 172.8 | 25.5 | 372.6 | 68.79 | 179.8 | 181.7 | 259.4 | 71.94 | 0.927 / 0.886 |
+| sf_cold | 226.2 | 35.3 | 144.9 | 18.7 | 271.0 | 71.56 | 131.8 | 155.6 | 207.0 | 73.90 | 0.931 / 0.898 |
+| fs_hot | 329.7 | 43.7 | 176.2 | 24.8 | 376.4 | 68.71 | 181.0 | 185.4 | 262.8 | 71.82 | 0.927 / 0.886 |
+| fs_cold | 226.6 | 35.3 | 144.9 | 18.2 | 271.3 | 71.55 | 132.1 | 155.0 | 206.7 | 73.91 | 0.932 / 0.898 |
 
-output_noise holds at every corner, at worst 441.5 uV at ff_hot, and output_noise_fb1p at worst 270.1 uV, also at ff_hot. inn stays between 0.447 V and 0.550 V. The stretch row dynamic_range is missed at seven corners at the 0.5 pF setting, at worst 67.32 dB at ff_hot against 72 dB. A2's own noise (143 uV to 186 uV, nearly all above 1 MHz) and the held term would each have to fall by about half to reach 72 dB, 257 uV in all. The injection gain is 9.12 at tt and 9.90 at ff_hot at the 0.5 pF setting.
+output_noise holds at every corner, at worst 440.8 uV at ff_hot, and output_noise_fb1p at worst 269.5 uV, also at ff_hot. inn stays between 0.447 V and 0.550 V. The stretch row dynamic_range is missed at seven corners at the 0.5 pF setting, at worst 67.33 dB at ff_hot against 72 dB. A2's own noise (143 uV to 186 uV, nearly all above 1 MHz) and the held term would each have to fall by about half to reach 72 dB, 257 uV in all. The injection gain is 9.12 at tt and 9.90 at ff_hot at the 0.5 pF setting.
 
-The first version of the bench, with its sources stepping every 400 ns through the whole cycle, read 396.4 uV at ff_hot and 302.7 uV at tt at seed 1. A change of the sources changes the draw that a seed gives, and the spread over seeds below, about 7 % of the figure at 32 cycles, covers the difference. The 1 pF setting read lower with the windows at every corner at seed 1 (158.3 uV of vn_held at tt against 221.4 uV); with 16 cycles its figure carries a standard error of 18 %, and at seeds 2 to 4 the two versions read the same 111 uV of held rms at tt on average at the 1 pF setting (114.1, 130.6 and 88.3 uV before, 109.5, 101.0 and 122.8 uV with the windows), so the first version's seed 1 drew high. S1's share alone at the 0.5 pF setting, 32 cycles, read 111.1, 101.1 and 92.0 uV before and 81.8, 100.8 and 104.4 uV with the windows at seeds 1 to 3 (scratch runs of both benches at tt on 2026-12-23).
+The first version of the bench, with its sources stepping every 400 ns through the whole cycle, read 396.4 uV at ff_hot and 302.7 uV at tt at seed 1. A change of the sources changes the draw that a seed gives, and the spread over seeds below, about 7 % of the figure at 32 cycles, covers the difference. The 1 pF setting read lower with the windows at every corner at seed 1 (158.0 uV of vn_held at tt against 221.4 uV); with 16 cycles its figure carries a standard error of 18 %, and at seeds 2 to 4 the two versions read the same 111 uV of held rms at tt on average at the 1 pF setting (114.1, 130.6 and 88.3 uV before, 109.5, 101.0 and 122.8 uV with the windows), so the first version's seed 1 drew high. S1's share alone at the 0.5 pF setting, 32 cycles, read 111.1, 101.1 and 92.0 uV before and 81.8, 100.8 and 104.4 uV with the windows at seeds 1 to 3 (scratch runs of both benches at tt on 2026-12-23, before the shunt).
 
-On one core of its own, with CI's run on two other cores, the bench took 217 s of analysis at tt, against 314 s for the first version at reltol 1e-5 with gear (the run.sp of each at tt, 2026-12-23). The runs of the table above took 195 s to 340 s each, with up to eleven runs sharing eight cores. The bench is therefore over the 3 CPU-minutes a corner that design review R7 sets for the extracted channel, and over the plan's 2.5, already on the schematic. The windows cut the source steps from 250 to about 155 a cycle. Of what is left, the 10 kHz section's 2 us grid brings 50 steps a cycle, the 100 kHz section's lead before each window 24, and the reset window's first 4 us 10; a 4 us grid for the 10 kHz section, which loses 7 % of the flicker density between 30 kHz and 100 kHz, a reset window of 6 us, still 2.6 time constants of R C1 at the slowest corner, and no lead, which leaves the 100 kHz section at about 85 % of its variance where the hold takes its value, would take off about half of them. None of these is made yet.
+On one core of its own, with CI's run on two other cores, the bench took 217 s of analysis at tt, against 314 s for the first version at reltol 1e-5 with gear (the run.sp of each at tt, 2026-12-23). In the whole sign-off under `taskset -c 0,1 bash .ci/run` on a clean clone (2026-12-23), channel_noise took 223 s to 297 s of analysis a corner, against 335 s to 422 s for the first version, and noise_static 181 s and 192 s; that CI took 3185 s in all, against 3642 s with the first version, and failed only at sf_cold, where the shunt above was then added. The bench is therefore over the 3 CPU-minutes a corner that design review R7 sets for the extracted channel, and over the plan's 2.5, already on the schematic. The windows cut the source steps from 250 to about 155 a cycle. Of what is left, the 10 kHz section's 2 us grid brings 50 steps a cycle, the 100 kHz section's lead before each window 24, and the reset window's first 4 us 10; a 4 us grid for the 10 kHz section, which loses 7 % of the flicker density between 30 kHz and 100 kHz, a reset window of 6 us, still 2.6 time constants of R C1 at the slowest corner, and no lead, which leaves the 100 kHz section at about 85 % of its variance where the hold takes its value, would take off about half of them. None of these is made yet.
 
 ## Static check results
 
 | Corner | ratio_repeatable | ratio_trnoise |
 |---|---|---|
-| tt | 0.995 | 0.975 |
-| ff_hot | 0.989 | 1.030 |
+| tt | 0.995 | 0.924 |
+| ff_hot | 0.989 | 0.935 |
 
-From scratch runs of the committed benches/noise_static.sp on 2026-12-23, each the corner's header from the run.sp that signoff writes followed by the bench. With its first flicker steps the check read 0.998 and 1.012. The ratio moves from seed to seed by more than the 3.5 % that white noise alone would leave, because the flicker sections hold few independent values in 1 ms: at tt the first version read 0.875 and 0.953 at seeds 2 and 3, and the version with flicker steps of 400 us, 40 us and 4 us read 1.024 and 0.992. trnoise's figure is a new draw in every run.
+From the whole sign-off of 2026-12-23 under `taskset -c 0,1 bash .ci/run` on a clean clone; scratch runs of the same bench read the same ratio_repeatable, and 0.975 and 1.030 for trnoise. With its first flicker steps the check read 0.998 and 1.012. The ratio moves from seed to seed by more than the 3.5 % that white noise alone would leave, because the flicker sections hold few independent values in 1 ms: at tt the first version read 0.875 and 0.953 at seeds 2 and 3, and the version with flicker steps of 400 us, 40 us and 4 us read 1.024 and 0.992. trnoise's figure is a new draw in every run.
 
 ## Hand checks
 
-tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 against 9.0043 by hand at the 0.5 pF setting and 4.5617 against 4.5021 at 1 pF, with 505.6 fF of A1 input capacitance from its operating point and units of 125.12 fF. The hold node's capacitance reads 2595.7 fF against 2002.0 fF of C3 and 565.4 fF of A2's input capacitance at 2.498 V, and kT/C3 is sqrt(kT / C) of that capacitance. With A1's sources off, S1 alone leaves 81.8 uV of held rms over 32 cycles against sqrt(kT / Cf) = 91.0 uV (the test allows 30 %), and seeds 2 and 3 read 100.8 and 104.4 uV (`cargo test --release --locked --test noise_channel -- --nocapture` and scratch runs, 2026-12-23). The windows' test is in "Windows" above.
+tests/noise_channel.rs runs the bench at tt. The injection gain reads 9.1215 against 9.0043 by hand at the 0.5 pF setting and 4.5617 against 4.5021 at 1 pF, with 505.6 fF of A1 input capacitance from its operating point and units of 125.12 fF. The hold node's capacitance reads 2595.7 fF against 2002.0 fF of C3 and 565.4 fF of A2's input capacitance at 2.498 V, and kT/C3 is sqrt(kT / C) of that capacitance. With A1's sources off, S1 alone leaves 81.6 uV of held rms over 32 cycles against sqrt(kT / Cf) = 91.0 uV (the test allows 30 %; `cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23), and seeds 2 and 3 read 100.8 and 104.4 uV in scratch runs of the bench before the shunt. The windows' test is in "Windows" above.
 
 ## Spread over seeds and the long run
 
-`make noise-seeds` (2026-12-23) gave vn_rms at the 0.5 pF setting of 326.8, 321.4, 309.6, 362.7 and 274.8 uV at tt for seeds 1 to 5, a mean of 319.1 uV and a standard deviation of 31.7 uV, and 441.5, 438.3, 394.9, 494.8 and 343.6 uV at ff_hot, a mean of 422.6 uV and a standard deviation of 56.6 uV. Each figure carries the raise by two standard errors. The CI figure, seed 1, is 1.0 standard deviation under 500 uV at ff_hot and 5.5 at tt, so at ff_hot the row's margin is about one spread: a seed of five came within 5.2 uV of the row. The first version read 295.3 uV on average at tt (standard deviation 20.3 uV, trapezoidal steps at 1e-5) and 387.4 uV at ff_hot (24.7 uV, the earlier bench at 1e-4), 8 % and 9 % under the windowed bench, which is 1.4 and 1.3 standard errors of the difference, so five seeds do not tell whether the two differ.
+`make noise-seeds` (2026-12-23) gave vn_rms at the 0.5 pF setting of 326.3, 320.8, 309.1, 362.3 and 274.2 uV at tt for seeds 1 to 5, a mean of 318.5 uV and a standard deviation of 31.8 uV, and 440.8, 437.2, 393.9, 493.5 and 342.7 uV at ff_hot, a mean of 421.6 uV and a standard deviation of 56.5 uV. Each figure carries the raise by two standard errors. The CI figure, seed 1, is 1.05 standard deviations under 500 uV at ff_hot and 5.5 at tt, so at ff_hot the row's margin is about one spread: a seed of five came within 6.5 uV of the row. The first version read 295.3 uV on average at tt (standard deviation 20.3 uV, trapezoidal steps at 1e-5) and 387.4 uV at ff_hot (24.7 uV, the earlier bench at 1e-4), 8 % and 9 % under the windowed bench, which is 1.4 and 1.2 standard errors of the difference, so five seeds do not tell whether the two differ.
 
-The run of 256 cycles at tt, seed 1 (`make noise-long`, 2026-12-23), read 200.4 uV of held rms against 224.1 uV over its first 32 cycles, which are the CI run's, inside the 32-cycle figure's two standard errors (25 %), and its vn_rms of 275.5 uV is under the CI figure of 326.8 uV. It took 1159 s of analysis time with up to ten other runs sharing eight cores.
+The run of 256 cycles at tt, seed 1 (`make noise-long`, 2026-12-23), read 200.1 uV of held rms against 223.8 uV over its first 32 cycles, which are the CI run's, inside the 32-cycle figure's two standard errors (25 %), and its vn_rms of 275.1 uV is under the CI figure of 326.3 uV. It took 1087 s of analysis time with up to nine other runs sharing eight cores.

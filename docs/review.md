@@ -12,7 +12,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0083 %, but inn falls to -0.331 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
 | R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain runs at VMID = 0.5 V at every corner | built on the schematic at all nine corners (2026-12-23) |
 | R6, noise injected at a shared vmid reads low | vpark is a port of its own, and channel_noise injects A1's noise in series with vmid alone; the densities and the static check are taken in the amplify state (reset open, sample closed, a noiseless 1 nS path from gout to inn); tests/noise_channel.rs holds the bench's injection gain to 1 + (Cx + Cstray + C2 + Cin) / C1 with Cin read from A1's operating point, within 5 % at both settings; noise_static holds the sources against .noise within 20 % (docs/noise.md) | built on the schematic: at tt 9.1215 against 9.0043 by hand at 0.5 pF and 4.5617 against 4.5021 at 1 pF, with Cin 505.6 fF (`cargo test --release --locked --test noise_channel -- --nocapture`, 2026-12-23) |
-| R7, switching noise transient too long | S1 at 1 MOhm to 2.3 MOhm as the reset noise filter and S4's RC limit the band that reaches the hold, so the sources step every 400 ns, and the step's share of the hold's white noise (white_kept) is printed and held above 0.8 by our own row output_noise_step_kept; A1's white part, S1 and the 100 kHz flicker section step only in the two windows where noise is held, the last 10 us before reset opens and while sample is closed, which tests/noise_channel.rs holds with pulses outside them; CI prints ngspice's analysis time of each noise run; the long run of 256 cycles at tt is recorded in docs/noise.md | built on the schematic: 217 s of analysis at tt on a core of its own at reltol 1e-5 with gear, against 314 s before the windows, so still over the 3 CPU-minutes of this fix, with the steps that would take off more written in docs/noise.md; the long run read 200.4 uV of held rms against 224.1 uV over its first 32 cycles, inside the CI figure's two standard errors (`make noise-long`, 2026-12-23); the extracted budget is timed in step 8 |
+| R7, switching noise transient too long | S1 at 1 MOhm to 2.3 MOhm as the reset noise filter and S4's RC limit the band that reaches the hold, so the sources step every 400 ns, and the step's share of the hold's white noise (white_kept) is printed and held above 0.8 by our own row output_noise_step_kept; A1's white part, S1 and the 100 kHz flicker section step only in the two windows where noise is held, the last 10 us before reset opens and while sample is closed, which tests/noise_channel.rs holds with pulses outside them; CI prints ngspice's analysis time of each noise run; the long run of 256 cycles at tt is recorded in docs/noise.md | built on the schematic: 217 s of analysis at tt on a core of its own at reltol 1e-5 with gear, against 314 s before the windows, so still over the 3 CPU-minutes of this fix, with the steps that would take off more written in docs/noise.md; the long run read 200.1 uV of held rms against 223.8 uV over its first 32 cycles, inside the CI figure's two standard errors (`make noise-long`, 2026-12-23); the extracted budget is timed in step 8 |
 | R8, switch noise left out of the budget | channel_noise puts S1's thermal noise in as a reset-gated current between inn and gout, sized from S1's resistance in the reset state, and prints the held term (vn_held), kT/C3 (vn_ktc) and A2 (vn_a2, vn_a2_1m) each as its own figure beside the total; tests/noise_channel.rs holds S1's share alone to sqrt(kT/Cf) within 30 %, and tests/noise_bench.rs holds every term and the total to their closed forms around a behavioural channel | built on the schematic (docs/noise.md) |
 | R9, table test at stored points misses the sign fault | the off-grid table tests (off_grid_* in tests/tables.rs: both devices, L midway between two swept lengths and a bias 0.3 of the way between two stored points, against ngspice) and the planted fault gmid_interp_sign, which signoff's faults check plants in every CI run | built |
 | R10, wide pending rows hide rows met and failing again | signoff's own rule that a row under which nothing fails is removed, and narrowing rows ending in * as items pass | in force; the op-amp rows are narrowed to their extracted items now that the schematic items pass, and the stretch rows are listed as stretch:ROW until their benches run |
@@ -34,13 +34,13 @@ This is our table of the faults found in the plan, with the test or run that cov
 | R14, channel_gain over 40 samples breaks the budget | the follower's DC sweep over 40 samples (benches/channel_mismatch.sp, 21 s of CPU over the 40 runs, rerun with `/usr/bin/time`) and the goals inl_with_offset and calibrated_with_offset that add its worst to the channel's nominal figures (docs/channel.md); one channel transient at one seed | sweep and goals built on the schematic (0.0692 % and 0.147 % with the repaired op-amp, 2026-12-23); tests/channel_seed.rs compares the method with one channel transient at seed 1 (0.008 % apart, against 0.05 %) |
 | R15, stretch rows would stay pending for good | stretch:ROW rows leave the list once their bench prints a figure; the op-amp's noise rows (noise_1k, noise_1m), offset rows (offset_3sigma, offset_systematic, offset_step) and rejection rows (psrr, psrr_levels) run in every sign-off, and their unmet figures are in docs/opamp.md | in force; stretch:offset_3sigma and stretch:psrr have left the list |
 | R16, one 10 uA reference split between two op-amps | each op-amp sinks its own 10 uA at ibias and mirrors it inside, and the channel sources 10 uA into each from its own mirror (bp1, bp2); channel_idd reads the current of each op-amp's ibias diode from a source, through an unpowered replica op-amp held at the level of the bias net, which our own rows supply_current_bias_a1 and supply_current_bias_a2 hold within 10 % of 10 uA (10.15 uA to 10.23 uA over every corner, level and both supplies); tests/channel_benches.rs tells the two apart in both orders | built on the schematic (2026-12-23); the nets ib1 and ib2 must be labelled when the channel is drawn |
-| R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; with the repaired op-amp the aim at 1 kHz holds at tt and 1.65 V (94.6 nV/rtHz), the one at 1 MHz is missed there (20.9 nV/rtHz), and both are missed at the NMOS end and at ss_hot (up to 133.5 nV/rtHz and 28.8 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 222 uV at the 0.5 pF setting (at 1 MOhm, 206 uV before the repair), and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); channel_noise at every corner at both settings (docs/noise.md): output_noise held on the schematic, worst 441.5 uV at ff_hot at the 0.5 pF setting and 270.1 uV at 1 pF, after the cascode bias of the op-amp was decoupled, which halved A2's own noise (docs/opamp.md) |
+| R17, A1's noise past 500 uV whatever S1 | S1's reset window (`leasizer reset-window`), the slow S4 of `leasizer size`; noise as a sizing target of the op-amp (long input pairs, 5 um folding sources at gm/ID near 5), opamp_noise with the stretch rows noise_1k and noise_1m at every corner | op-amp part built; with the repaired op-amp the aim at 1 kHz holds at tt and 1.65 V (94.6 nV/rtHz), the one at 1 MHz is missed there (20.9 nV/rtHz), and both are missed at the NMOS end and at ss_hot (up to 133.5 nV/rtHz and 28.8 nV/rtHz); switch part built: over S1's window the frozen reset noise of the reset-window study is at most 222 uV at the 0.5 pF setting (at 1 MOhm, 206 uV before the repair), and S4 is sized as slow as its 0.01 % settling allows (docs/switches.md); channel_noise at every corner at both settings (docs/noise.md): output_noise held on the schematic, worst 440.8 uV at ff_hot at the 0.5 pF setting and 269.5 uV at 1 pF, after the cascode bias of the op-amp was decoupled, which halved A2's own noise (docs/opamp.md) |
 
 ## Review of the op-amp repair, noise and op-amp layout steps
 
 | Finding | Covered by | State |
 |---|---|---|
-| R18, a noise row judged by a trnoise transient is a random draw | channel_noise's sources are trrandom, which repeats under signoff's seed; noise_static holds them (row output_noise_static, within 20 %) and trnoise (stretch row output_noise_static_trnoise) against .noise at tt and ff_hot; the spread of the CI figure over five seeds at tt and ff_hot is recorded with the margin to 500 uV in units of it | built on the schematic (docs/noise.md): standard deviations of 31.7 uV at tt and 56.6 uV at ff_hot over five seeds, and the CI figure at ff_hot is 1.0 of them under 500 uV (`make noise-seeds`, 2026-12-23) |
+| R18, a noise row judged by a trnoise transient is a random draw | channel_noise's sources are trrandom, which repeats under signoff's seed; noise_static holds them (row output_noise_static, within 20 %) and trnoise (stretch row output_noise_static_trnoise) against .noise at tt and ff_hot; the spread of the CI figure over five seeds at tt and ff_hot is recorded with the margin to 500 uV in units of it | built on the schematic (docs/noise.md): standard deviations of 31.8 uV at tt and 56.5 uV at ff_hot over five seeds, and the CI figure at ff_hot is 1.05 of them under 500 uV (`make noise-seeds`, 2026-12-23) |
 | R19, both settings at 32 cycles break the noise bench's budget | 32 cycles at the 0.5 pF setting and 16 at 1 pF, with the 1 pF setting under our own row output_noise_fb1p; CI prints ngspice's analysis time of each noise run | built on the schematic; the bench takes 217 s of analysis at tt on the schematic, over the plan's 2.5 CPU-minutes for the extracted channel (docs/noise.md) |
 | R20, a matched-group check with a one-pitch tolerance | the centroid check at 10 nm with ABAB and moved-finger cases that must fail | step 6 (layout:check in signoff/pending) |
 | R21, a row read from a device vector voids every extracted run of its bench | channel_idd reads each op-amp's bias current from a source through an unpowered replica op-amp (it read 10.20713 uA against 10.20712 uA from the device vector at ff_cold), opamp_idd reads the op-amp's supply current from its vdd source, and no deck that signoff runs names a device vector (the device vectors of docs/opamp.md and docs/channel.md are scratch runs) | built on the schematic (2026-12-23); the extracted runs come with the layouts |
