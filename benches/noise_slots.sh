@@ -33,8 +33,8 @@ slots() {
         group("white_sample", "white", 69712.3, 400, 26)
         group("f4_sample", "f4_in", 64912.3, 400, 38)
         print "* a step where each window closes, so that the last slot ends on a breakpoint"
-        printf "vreset_closes reset_closes 0 dc 0 trrandom(2 100u %.1fn 1 0)\n", 40112.3
-        printf "vsample_closes sample_closes 0 dc 0 trrandom(2 100u %.1fn 1 0)\n", 80112.3
+        printf "vreset_closes reset_closes 0 dc 0 trrandom(2 100u %.1fn 1 0)\n", 30112.3 + 25 * 400
+        printf "vsample_closes sample_closes 0 dc 0 trrandom(2 100u %.1fn 1 0)\n", 69712.3 + 26 * 400
         print "rwhite white 0 1"
         print "rs1_white s1_white 0 1"
         print "rf4_in f4_in 0 1"
