@@ -13,7 +13,7 @@ LEASIZER = target/release/leasizer
 # the reduced sweep behind the unit tests' tables in tests/cases/tables
 REDUCED = --corner tt --length 1 --length 1.5 --vds 0.1 --vds 0.8 --vsb 0 --vsb 1
 
-.PHONY: all tables tables-reduced test-tables plots size sizes-built reset-window reset-window-built views netlist decks gds test signoff noise-seeds noise-long clean
+.PHONY: all tables tables-reduced test-tables plots sketch size sizes-built reset-window reset-window-built views netlist decks gds test signoff noise-seeds noise-long clean
 
 # tables, op-amp sizes (committed to design/), netlists (committed to cells/), the noise
 # bench (committed to benches/) and layouts
@@ -53,6 +53,11 @@ plots: tables
 	[ -x build/venv/bin/python ] || $(PYTHON) -m venv build/venv
 	build/venv/bin/python -c 'import matplotlib' 2>/dev/null || build/venv/bin/pip install -q matplotlib
 	build/venv/bin/python docs/gmid/plot_gmid.py --tables build/tables --out docs/gmid
+
+# floorplan sketch of docs/layout.md: the op-amp's row cells stacked in the floorplan's order
+PYTHON_EXE ?= python3
+sketch: views
+	$(PYTHON_EXE) docs/layout/sketch.py --gds build/gds --floorplan design/opamp_floorplan.toml --out docs/layout/floorplan.png
 
 # built views only, for the rebuilt check against the committed netlists and noise bench
 views: $(LEASIZER)

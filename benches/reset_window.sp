@@ -26,7 +26,10 @@ cp inn 0 2p
 eout outcopy 0 out 0 1
 efrozen frozen outcopy inn 0 {-frozen_gain}
 
-.option reltol=1e-4
+* a 1 TOhm shunt on every node: with the matched groups' even finger counts the operating
+* point at ff_cold, 3.1 V, 1 pF and 100 kOhm met NaN and the transient fallback failed; with
+* the shunt it is found, and the earlier sizes read the same (60.378 against 60.3775 degrees)
+.option reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -113,13 +113,13 @@ fn garbled_or_missing_gds_fails() {
     let folder = scratch("check_garbled");
     let path = folder.join("tgate.gds");
     gds::write(&cell, &path).unwrap();
-    assert!(check::cell(&circuit, &folder).is_empty());
+    assert!(check::cell(&circuit, &[], &folder).is_empty());
     let bytes = std::fs::read(&path).unwrap();
     std::fs::write(&path, &bytes[..bytes.len() - 40]).unwrap();
-    let found = check::cell(&circuit, &folder);
+    let found = check::cell(&circuit, &[], &folder);
     assert_eq!(found.len(), 1);
     assert!(found[0].message.contains("cannot read GDS"), "{}", found[0]);
-    let found = check::cell(&circuit, &scratch("check_empty"));
+    let found = check::cell(&circuit, &[], &scratch("check_empty"));
     assert_eq!(found.len(), 1);
     assert!(found[0].message.contains("cannot read GDS"), "{}", found[0]);
 }

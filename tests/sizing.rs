@@ -48,10 +48,30 @@ fn committed_sizes_keep_every_mirror_ratio() {
 
 #[test]
 fn no_finger_is_wider_than_the_models_hold() {
+    let targets = targets();
     for (name, device) in &sized().devices {
         assert!(device.width <= sizing::FINGER_MAX_NM * device.fingers as i32, "{name}");
-        assert!(device.width > sizing::FINGER_MAX_NM * (device.fingers as i32 - 1), "{name} has a finger too many");
+        // a device of a matched group may take one finger more to make its count even
+        let spare = if targets.devices[name].even_fingers { 2 } else { 1 };
+        assert!(device.width > sizing::FINGER_MAX_NM * (device.fingers as i32 - spare), "{name} has a finger too many");
+        if targets.devices[name].even_fingers {
+            assert_eq!(device.fingers % 2, 0, "{name} is marked for even fingers");
+        }
     }
+}
+
+#[test]
+fn even_fingers_round_an_odd_count_up_and_keep_an_even_one() {
+    // 149.925 um takes 15 fingers of 9.995 um, or 16 of 9.37 um when even
+    assert_eq!(sizing::fingered(149.925, false), (149_925, 15));
+    assert_eq!(sizing::fingered(149.925, true), (149_920, 16));
+    // 15.01 um is two fingers either way; 5.22 um is one, or two of 2.61 um
+    assert_eq!(sizing::fingered(15.01, true), sizing::fingered(15.01, false));
+    assert_eq!(sizing::fingered(5.22, false), (5_220, 1));
+    assert_eq!(sizing::fingered(5.22, true), (5_220, 2));
+    // just past 10 um a finger more, and with even_fingers two
+    assert_eq!(sizing::fingered(10.005, false).1, 2);
+    assert_eq!(sizing::fingered(20.005, true).1, 4);
 }
 
 #[test]

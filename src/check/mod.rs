@@ -2,6 +2,7 @@
 //! cell and the part at fault; a cell that cannot be read is a finding too, so
 //! a check that cannot run never passes.
 
+pub mod centroid;
 pub mod rings;
 
 use std::fmt;
@@ -22,11 +23,18 @@ impl fmt::Display for Finding {
     }
 }
 
-/// Every check on one circuit's layout, read from `folder/NAME.gds`.
-pub fn cell(circuit: &Circuit, folder: &Path) -> Vec<Finding> {
+/// Every check on one circuit's layout, read from `folder/NAME.gds`: the guard rings, and
+/// the centroids of the matched groups where it has any.
+pub fn cell(circuit: &Circuit, matched: &[Vec<String>], folder: &Path) -> Vec<Finding> {
     let path = folder.join(format!("{}.gds", circuit.name));
     match gds::read(&path, &circuit.name) {
-        Ok(layout) => rings::check(circuit, &layout),
+        Ok(layout) => {
+            let mut findings = rings::check(circuit, &layout);
+            if !matched.is_empty() {
+                findings.extend(centroid::check(circuit, matched, &layout));
+            }
+            findings
+        }
         Err(message) => vec![Finding { cell: circuit.name.clone(), message }],
     }
 }

@@ -292,6 +292,25 @@ pub fn opamp(sizes: &crate::sizing::Sizes) -> Result<Circuit, String> {
     })
 }
 
+/// One row of the op-amp's floorplan as a circuit of its own: the row's devices as the
+/// op-amp holds them, and every net they touch as a port (a row's nets all leave it),
+/// in the order the devices name them, with the rail that their bodies share last.
+pub fn opamp_row(opamp: &Circuit, plan: &crate::layout::floorplan::RowPlan) -> Circuit {
+    let devices: Vec<Device> = plan.devices().iter().map(|name| opamp.device(name).clone()).collect();
+    let rail = devices[0].terminals[3].clone();
+    let mut ports: Vec<String> = Vec::new();
+    for device in &devices {
+        assert_eq!(device.terminals[3], rail, "{}: the bodies of a row are one rail", plan.name);
+        for net in &device.terminals[..3] {
+            if *net != rail && !ports.contains(net) {
+                ports.push(net.clone());
+            }
+        }
+    }
+    ports.push(rail);
+    Circuit { name: plan.cell_name(), ports, devices, instances: Vec::new() }
+}
+
 /// The [channel] section of the design file: how many units make each capacitor, and
 /// the inverters that make the complementary gate signals.
 #[derive(Clone, Debug, PartialEq, serde::Deserialize)]

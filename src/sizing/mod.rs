@@ -48,6 +48,10 @@ pub struct DeviceTarget {
     pub gm_id: Option<f64>,
     /// Scaled from this device by the ratio of the currents.
     pub mirror_of: Option<String>,
+    /// Drawn in an even number of fingers, as a device of a matched group in common
+    /// centroid must be (design review R20).
+    #[serde(default)]
+    pub even_fingers: bool,
 }
 
 /// The [opamp] section of the design file.
@@ -135,10 +139,14 @@ pub const MIM_EDGE_F_PER_UM: f64 = 40e-18;
 pub const MIM_FAST: f64 = 0.9;
 pub const MIM_SLOW: f64 = 1.1;
 
-/// Fingers and total width, in nm on the manufacturing grid, for a total width in um.
-fn fingered(width_um: f64) -> (i32, u32) {
+/// Fingers and total width, in nm on the manufacturing grid, for a total width in um:
+/// the fewest fingers of at most FINGER_MAX_NM, or the fewest even count when asked.
+pub fn fingered(width_um: f64, even: bool) -> (i32, u32) {
     let width = width_um * 1000.0;
-    let fingers = (width / FINGER_MAX_NM as f64).ceil().max(1.0) as u32;
+    let mut fingers = (width / FINGER_MAX_NM as f64).ceil().max(1.0) as u32;
+    if even && fingers % 2 == 1 {
+        fingers += 1;
+    }
     let finger = ((width / fingers as f64) / pdk::GRID as f64).round() as i32 * pdk::GRID;
     (finger * fingers as i32, fingers)
 }
@@ -183,7 +191,7 @@ pub fn size(targets: &Targets, cunit_capacitance: f64, tables: &Path) -> Result<
                 let point = table(target.kind)
                     .lookup(target.length_um, targets.vds, targets.vsb, Bias::GmId(*gm_id))
                     .map_err(|error| format!("opamp device {name}: {error}"))?;
-                let (width, fingers) = fingered(target.current_ua * 1e-6 / point.id_w);
+                let (width, fingers) = fingered(target.current_ua * 1e-6 / point.id_w, target.even_fingers);
                 devices.insert(name.clone(), DeviceSize { kind: target.kind, width, length: length(target, name)?, fingers });
             }
             (None, Some(_)) => {}
@@ -201,7 +209,7 @@ pub fn size(targets: &Targets, cunit_capacitance: f64, tables: &Path) -> Result<
             return Err(format!("opamp device {name} mirrors {reference}, of another kind or length"));
         }
         let width_um = sized.width as f64 / 1000.0 * target.current_ua / source.current_ua;
-        let (width, fingers) = fingered(width_um);
+        let (width, fingers) = fingered(width_um, target.even_fingers);
         devices.insert(name.clone(), DeviceSize { kind: target.kind, width, length: sized.length, fingers });
     }
 

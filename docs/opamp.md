@@ -58,7 +58,7 @@ Adding the two MIM capacitors made ngspice's operating point in tests/prediction
 
 ## Sizing
 
-Every device is either sized on its own or scaled from another device of the same length by the ratio of their currents, so that mirrors keep their ratios exactly. A device sized on its own gets W = I / (ID/W) from the tt table at its target gm/ID, with VDS = 0.8 V and VSB = 0 V, split into fingers of at most 10 um, the widest that the kit's models hold. The two Miller capacitors share C = gm / (2 pi GBW) with the lower of the two input pairs' gm at ss_hot, the slowest corner, and a GBW target of 6 MHz, 20 % over the row.
+Every device is either sized on its own or scaled from another device of the same length by the ratio of their currents, so that mirrors keep their ratios exactly. A device sized on its own gets W = I / (ID/W) from the tt table at its target gm/ID, with VDS = 0.8 V and VSB = 0 V, split into fingers of at most 10 um, the widest that the kit's models hold, and into an even count for a device of a matched group, which its common-centroid row needs (docs/layout.md). The two Miller capacitors share C = gm / (2 pi GBW) with the lower of the two input pairs' gm at ss_hot, the slowest corner, and a GBW target of 6 MHz, 20 % over the row.
 
 | Sizing point | Where | Target |
 |---|---|---|
