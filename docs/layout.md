@@ -67,4 +67,4 @@ With the new sizes the reset-window study's operating point at ff_cold, 3.1 V, 1
 
 ## CPU
 
-The 19 row cells take 6.5 s of drc, 2.3 s of lvs and 2.8 s of pex in signoff's run above, wall time on eight cores with the four switch and unit cells (the whole run took 25.8 s of CPU).
+The row cells add 14.5 s of CPU to signoff's drc, lvs and pex: `/usr/bin/time signoff run signoff/channel.toml --only drc,lvs,pex` took 34.2 s of CPU with them and 19.7 s with the cells list cut back to the switch and unit cells (2026-12-24, eight cores, other runs beside it). In the CI run of commit 6c5decb on a clean clone (2026-12-24, eight cores), drc, lvs and pex of all 23 laid-out cells took 8 s, 3 s and 8 s, and the fault guard_ring_dropped 17 s, most of it the release build of the patched leasizer. tests/rows.rs takes under a second.
