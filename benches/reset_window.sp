@@ -26,9 +26,10 @@ cp inn 0 2p
 eout outcopy 0 out 0 1
 efrozen frozen outcopy inn 0 {-frozen_gain}
 
-* a 1 TOhm shunt on every node: with the matched groups' even finger counts the operating
-* point at ff_cold, 3.1 V, 1 pF and 100 kOhm met NaN and the transient fallback failed; with
-* the shunt it is found, and the earlier sizes read the same (60.378 against 60.3775 degrees)
+* a 1 TOhm shunt on every node: the matched groups' even finger counts, with the
+* floating pairs split into two fingers as well, left the operating point at ff_cold,
+* 3.1 V, 1 pF and 100 kOhm at NaN, and the transient fallback failed; the shunt finds it,
+* and moves the reading of the sizes before by 0.0005 degrees there (60.378 against 60.3775)
 .option reltol=1e-4 rshunt=1e12
 
 .control

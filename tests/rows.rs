@@ -70,8 +70,6 @@ fn every_op_amp_device_is_in_one_row_and_the_matched_groups_are_the_issue_s() {
     let mut groups: Vec<Vec<String>> = plan.rows.iter().flat_map(|row| row.matched.clone()).collect();
     groups.sort();
     let expected = [
-        vec!["fna", "fnb", "dn2"],
-        vec!["fpa", "fpb", "dp2"],
         vec!["n1", "n2"],
         vec!["na", "nb"],
         vec!["nca", "ncb"],

@@ -26,7 +26,7 @@ signoff/channel.limits.toml is the locked specification, copied unchanged. CI (.
 | sample_switch | a, b, en, en_b, vdd, vss | minimum transmission gate, then 13 rhigh segments of 0.5 um x 5 um in series to b | 140.72 um2 | 14.85 fF |
 | cunit | top, bottom | one cap_cmim unit of 125 fF, 9.08 um square, TopMetal1 top plate, Metal5 bottom plate | 105.68 um2 | 3.44 fF |
 | opamp | inp, inn, out, ibias, vdd, vss | rail-to-rail class-AB op-amp (docs/opamp.md), netlisted only | not drawn yet | not drawn yet |
-| opamp_row_NAME | the nets of the row's devices | the op-amp's 19 device rows, each a cell of its own until the op-amp is placed (docs/layout.md) | 56 um2 to 1664 um2, 7779 um2 in all | 2.4 fF to 185.1 fF |
+| opamp_row_NAME | the nets of the row's devices | the op-amp's 19 device rows, each a cell of its own until the op-amp is placed (docs/layout.md) | 56 um2 to 1664 um2, 7729 um2 in all | 2.4 fF to 185.1 fF |
 | channel | vdd, vss, ibias, vmid, vpark, inn, gout, out, reset, sample, fbsel | charge amplifier A1 with reset S1 and feedback C1 and C2 (S2, S3), sample switch S4 onto C3, follower A2, inverters and the bias mirrors (docs/channel.md), netlisted only | not drawn yet | not drawn yet |
 
 Areas and wiring capacitances are signoff's CELL.area_um2 and CELL.wiring_fF from `signoff run signoff/channel.toml --only drc,lvs,pex -v` on 2026-12-23, on the switch sizes of issue 8 and the unit of issue 10 (docs/cells.md), and for the rows from the same command on 2026-12-24.

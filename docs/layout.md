@@ -19,7 +19,7 @@ Upward from the bottom, a row holds its Metal2 tracks, the gate contacts and pad
 
 ## Floorplan
 
-design/opamp_floorplan.toml gives the rows in the order they stack, bottom to top: the NMOS rows from the output NMOS up to the NMOS input pair, then the PMOS rows from the PMOS input pair up to the output PMOS. A matched group's devices have equal sizes and an even finger count each, so that a one-dimensional common centroid exists. That is why the sizes give the input pairs 16 and 8 fingers (15 and 7 before), the folding sources 6 and their cascodes 4, and the complement sinks, the floating pairs and their class-AB replicas 2 each (`even_fingers` in design/channel.toml). The replicas dp2 and dn2 take two fingers with fpb and fnb, which they match in the translinear loops, and each sits at both ends of its floating pair's row in the same group. A row whose devices are not all matched says why in `alone`.
+design/opamp_floorplan.toml gives the rows in the order they stack, bottom to top: the NMOS rows from the output NMOS up to the NMOS input pair, then the PMOS rows from the PMOS input pair up to the output PMOS. A matched group's devices have equal sizes and an even finger count each, so that a one-dimensional common centroid exists. That is why the sizes give the input pairs 16 and 8 fingers (15 and 7 before), the folding sources 6, their cascodes 4 and the complement sinks 2 (`even_fingers` in design/channel.toml). A row whose devices are not all matched says why in `alone`. The floating pairs (fpa with fpb, fna with fnb) are such rows. Each device keeps one finger, beside its diode dp2 or dn2, because the output's rest current follows the translinear loops of fpb with dp2 and fnb with dn2, not fpa against fpb. We tried them split into two fingers each, in common centroid with their diodes, and with that sizing the reset loop's operating point at ff_cold and 1.7 V in opamp_loop came only from ngspice's transient fallback, 11.3 mV off its input level, so that loop went unmeasured there.
 
 Widths are per finger, in um. Area and wiring capacitance are signoff's figures (area_um2 of lvs, wiring_fF of pex) from `signoff run signoff/channel.toml --only drc,lvs,pex` on 2026-12-24.
 
@@ -33,10 +33,10 @@ Widths are per finger, in um. Area and wiring capacitance are signoff's figures 
 | nsink | ncd 1 x 2.61, nda 2 x 2.61, ndb 2 x 2.61 | 5 | `D C ABBA D` | nda, ndb | 41.3 x 7.0 | 290 | 29.7 |
 | nmirror | na 2 x 7.505, nb 2 x 7.505 | 5 | `D ABBA D` | na, nb | 35.9 x 11.8 | 424 | 37.7 |
 | ncasc | nca 2 x 7.49, ncb 2 x 7.49 | 1.5 | `D ABBA D` | nca, ncb | 15.9 x 13.0 | 207 | 26.4 |
-| nfloat | fna, fnb, dn2 2 x 1.0 | 1 | `D C ABBA C D` | fna, fnb, dn2 | 16.8 x 7.0 | 118 | 22.2 |
+| nfloat | fna, fnb, dn2 1 x 2.0 | 1 | `D A C B D` | | 11.5 x 8.2 | 94 | 15.3 |
 | nin | n1 8 x 7.505, n2 8 x 7.505 | 2 | `D ABBA ABBA ABBA ABBA D` | n1, n2 | 47.2 x 13.0 | 614 | 82.7 |
 | pin | p1 16 x 9.37, p2 16 x 9.37 | 2 | `D ABBA` eight times `D` | p1, p2 | 86.2 x 15.4 | 1327 | 175.4 |
-| pfloat | fpa, fpb, dp2 2 x 2.0 | 1 | `D C ABBA C D` | fpa, fpb, dp2 | 16.8 x 8.8 | 148 | 24.9 |
+| pfloat | fpa, fpb, dp2 1 x 4.005 | 1 | `D A C B D` | | 11.5 x 10.6 | 121 | 17.8 |
 | pswitch | psw 3 x 6.67 | 1 | `D AAA D` | | 10.9 x 11.8 | 129 | 13.6 |
 | pcasc | pca 4 x 7.495, pcb 4 x 7.495 | 1.5 | `D ABBA ABBA D` | pca, pcb | 24.7 x 13.6 | 336 | 46.4 |
 | pfold | pa 6 x 8.315, pb 6 x 8.315 | 5 | `D ABBA ABBA ABBA D` | pa, pb | 79.4 x 13.0 | 1032 | 103.2 |
@@ -45,7 +45,7 @@ Widths are per finger, in um. Area and wiring capacitance are signoff's figures 
 | preplica | dp1 3 x 6.67 | 0.4 | `D AAA D` | | 7.5 x 10.6 | 80 | 4.4 |
 | pout | po 13 x 9.235 | 0.4 | `D` 13 `A` `D` in an n+ ring | | 19.7 x 15.7 | 310 | 26.1 |
 
-The rows add up to 7779 um2. The Miller and decoupling capacitors (two 33.3 um and two 25.8 um squares of MIM) are not in these rows; they come with the placement. The bias mirrors (nbias, pbias, nswitch) are interdigitated but not in common centroid, because their outputs carry unequal currents and set bias levels, not the offset. The pbias row's matched outputs, the folding sources pa and pb, have a row of their own.
+The rows add up to 7729 um2. The Miller and decoupling capacitors (two 33.3 um and two 25.8 um squares of MIM) are not in these rows; they come with the placement. The bias mirrors (nbias, pbias, nswitch) and the floating pairs are interdigitated but not in common centroid, because the mirrors' outputs carry unequal currents and set bias levels, not the offset. The pbias row's matched outputs, the folding sources pa and pb, have a row of their own.
 
 ![The rows, stacked in the floorplan's order](layout/floorplan.png)
 
@@ -61,9 +61,9 @@ The guard-ring check of the switch cells also runs on the output rows. The plant
 
 ## Sizes and the reset-window study
 
-The even finger counts moved the op-amp's predicted figures by less than 0.2 % (design/sizes.toml). In sign-off the largest move is in supply_current_flatness, from 11.6 % to 13.8 % at ff_cold and 3.465 V against its 15 % bar, and in the supply current there, from 364.2 uA to 369.8 uA against 400 uA (`signoff run signoff/channel.toml --only spec`, 2026-12-24). Runs of opamp_idd at that point with one group of changed devices at a time put 1.2 points of it on the complement sinks (now two fingers of 2.61 um, the finger of their diode ncd) and 1.1 points on the floating pairs with their replicas. The input pairs, folding sources and cascodes alone leave it at 11.6 %. The other rows moved less, as signoff/pending now gives them.
+The even finger counts moved the op-amp's predicted figures by less than 0.2 % (design/sizes.toml). In sign-off the largest move is in supply_current_flatness, from 11.6 % to 12.8 % at ff_cold and 3.465 V against its 15 % bar (`signoff run signoff/channel.toml --only spec`, 2026-12-24). Runs of opamp_idd at that point with one group of changed devices at a time put all of it on the complement sinks, now two fingers of 2.61 um each, the finger of their diode ncd (12.85 %). The input pairs, folding sources and cascodes alone leave it at 11.6 %. The floating pairs split as well had added 1.1 points more. The other rows moved less, as signoff/pending now gives them.
 
-With the new sizes the reset-window study's operating point at ff_cold, 3.1 V, 1 pF and 100 kOhm met NaN in ngspice, although each group of changed devices alone did not. A 1 TOhm shunt on every node (rshunt) finds it, and gives the earlier sizes the same phase margin there (60.378 against 60.3775 degrees). The study's table (docs/reset_window.txt) moved by at most 0.3 degrees and 13 uV.
+The sizing with the floating pairs split met NaN at the reset-window study's operating point at ff_cold, 3.1 V, 1 pF and 100 kOhm, although each group of changed devices alone did not. A 1 TOhm shunt on every node (rshunt) of benches/reset_window.sp finds it, and moves the earlier sizes' phase margin there by 0.0005 degrees (60.378 against 60.3775), so the shunt stays. With the sizes now committed the study's table (docs/reset_window.txt) moved by at most 0.1 degrees and 13 uV.
 
 ## CPU
 

@@ -7,7 +7,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | Finding | Covered by | State |
 |---|---|---|
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
-| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 78.9 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 153950 V/V against 173340 V/V, GBW 6.57 MHz against 6.30 MHz, phase margin 69.0 degrees against 77.5) | rows and prediction built on the schematic; the first stage alone gives 62.8 dB to 68.4 dB at the hot corners with the matched groups' even finger counts (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-24), not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
+| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 78.9 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 153950 V/V against 173340 V/V, GBW 6.57 MHz against 6.30 MHz, phase margin 69.0 degrees against 77.5) | rows and prediction built on the schematic; the first stage alone gives 62.5 dB to 68.1 dB at the hot corners with the matched groups' even finger counts (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-24), not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
 | R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0083 %, but inn falls to -0.331 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
 | R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain runs at VMID = 0.5 V at every corner | built on the schematic at all nine corners (2026-12-23) |
@@ -42,7 +42,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 |---|---|---|
 | R18, a noise row judged by a trnoise transient is a random draw | channel_noise's sources are trrandom, which repeats under signoff's seed; noise_static holds them (row output_noise_static, within 20 %) and trnoise (stretch row output_noise_static_trnoise) against .noise at tt and ff_hot; the spread of the CI figure over five seeds at tt and ff_hot is recorded with the margin to 500 uV in units of it | built on the schematic (docs/noise.md): standard deviations of 31.8 uV at tt and 56.5 uV at ff_hot over five seeds, and the CI figure at ff_hot is 1.05 of them under 500 uV (`make noise-seeds`, 2026-12-23) |
 | R19, both settings at 32 cycles break the noise bench's budget | 32 cycles at the 0.5 pF setting and 16 at 1 pF, with the 1 pF setting under our own row output_noise_fb1p; CI prints ngspice's analysis time of each noise run | built on the schematic; the bench takes 217 s of analysis at tt on the schematic, over the plan's 2.5 CPU-minutes for the extracted channel (docs/noise.md) |
-| R20, a matched-group check with a one-pitch tolerance | `leasizer check`'s matched-group check (src/check/centroid.rs), which reads every finger from the GDS and holds each group's centroids within 10 nm in both axes; every matched group of design/opamp_floorplan.toml has an even finger count per device (the sizes' even_fingers), the floating pairs included; tests/rows.rs draws the pin row in ABAB order (centroids 2.44 um apart) and with one swapped finger pair, both of which fail, and holds a centroid moved 10 nm as passing and 12.5 nm as failing whichever device moves (docs/layout.md) | built on the op-amp's 19 rows, which pass (`make test`, 2026-12-24); the capacitor array's centroids come with the channel layout |
+| R20, a matched-group check with a one-pitch tolerance | `leasizer check`'s matched-group check (src/check/centroid.rs), which reads every finger from the GDS and holds each group's centroids within 10 nm in both axes; every matched group of design/opamp_floorplan.toml has an even finger count per device (the sizes' even_fingers), and the floating pairs stay at one finger each, listed as unmatched with the reason; tests/rows.rs draws the pin row in ABAB order (centroids 2.44 um apart) and with one swapped finger pair, both of which fail, and holds a centroid moved 10 nm as passing and 12.5 nm as failing whichever device moves (docs/layout.md) | built on the op-amp's 19 rows, which pass (`make test`, 2026-12-24); the capacitor array's centroids come with the channel layout |
 | R21, a row read from a device vector voids every extracted run of its bench | channel_idd reads each op-amp's bias current from a source through an unpowered replica op-amp (it read 10.20713 uA against 10.20712 uA from the device vector at ff_cold), opamp_idd reads the op-amp's supply current from its vdd source, and no deck that signoff runs names a device vector (the device vectors of docs/opamp.md and docs/channel.md are scratch runs) | built on the schematic (2026-12-23); the extracted runs come with the layouts |
 | R22, S4 slowed until the hold remembers the last cycle | S4's sizing target holds its worst on-resistance with C3 at the slow corner within 10 us / ln(2.45 V / 30 uV), 401.9 kOhm, beside the settling bound (tests/switches.rs refuses the sized S4 against a bound of 340 kOhm and accepts it against 350 kOhm); channel_gain reads a static cycle after each step cycle against the one before it, and our own rows cx_recovery_order (every corner) and cx_recovery_order_slewing (ff_cold, a 2.05 V fall) hold the difference within 30 uV | built on the schematic: 16.5 uV at worst, at ss_cold after a 2.2 V fall, and 1.1 uV in the slewing case (`signoff run signoff/channel.toml -v`, 2026-12-23, docs/channel.md) |
 
