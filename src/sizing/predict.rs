@@ -460,11 +460,13 @@ pub const WHITE_HZ: f64 = 1e6;
 /// point, the open-loop gain with the loop closed at DC through 1 TH, and the follower's
 /// input-referred noise. It writes figures.txt and spectrum.txt. The output starts at
 /// the input level, because ngspice's transient fallback sees the 1 TH as open and leaves
-/// the output at a rail.
+/// the output at a rail. Every node has 10 GOhm to ground, as in opamp_loop: with the even
+/// finger counts of the matched groups the operating point at tt and 1.65 V came only
+/// from that fallback, and the shunt finds it directly.
 pub fn deck(condition: &Condition, opamp: &Path) -> String {
     format!(
         "* predicted op-amp figures against ngspice, {key}\n\
-         {header}.option reltol=1e-4\n\
+         {header}.option reltol=1e-4 rshunt=1e10\n\
          .include {opamp}\n\
          vdd vdd 0 {vdd}\n\
          vss vss 0 0\n\

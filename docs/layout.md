@@ -6,7 +6,7 @@ The op-amp's 44 MOS devices are drawn in 19 rows, each of one polarity and one l
 
 A row is a run of fingers on shared Activ, left to right, each finger between two source and drain columns. The floorplan gives the order of the fingers as a pattern of letters, one per finger, with D for a dummy at each end. The generator turns each finger so that its column is shared with the neighbour's where the two nets agree, and breaks the Activ where they do not or where the finger widths differ. A pattern that reads the same from both ends is turned as its own mirror image, so that its breaks, and the fingers with them, lie symmetric about the row's centre. Take the input pair p1 and p2 in `ABBA`: the fingers turn as drain-source, source-drain, drain-source, source-drain, so that the columns read n1b, ps, n1a, ps, n1b and every column is shared.
 
-A dummy has its gate and both sides on the rail that keeps it off (vdd for a PMOS row, vss for an NMOS row). It shares Activ only where the row's end column is the rail, as in the output PMOS row, and otherwise sits on its own Activ one Act.b space away. Its gate pad is joined to its outer column on Metal1. Signoff's LVS drops these shorted dummies, so the row's netlist does not hold them.
+A dummy has its gate and both sides on the rail that keeps it off (vdd for a PMOS row, vss for an NMOS row). It shares Activ only where the row's end column is the rail, as in the two output rows, and otherwise sits on its own Activ one Act.b space away. Its gate pad is joined to its outer column on Metal1. Signoff's LVS drops these shorted dummies, so the row's netlist does not hold them.
 
 Upward from the bottom, a row holds its Metal2 tracks, the gate contacts and pads, the Activ (bottom edge at y = 0), then the tap band. Every net of the row leaves on a Metal2 track of its own, 0.3 um wide on a 0.6 um grid, which runs the whole width of the cell and carries the net's pin at its left end. The track nearest the row is at y = -1.2 um. Each gate and each column off the rail goes down on a Metal1 stub, passing under the nearer tracks, to a Via1 on its own track. The rail's columns go up to the tap band (n+ in the NWell of a PMOS row, p+ for an NMOS row), which carries the rail's track over it, also on the grid. In the output rows a closed guard ring takes the tap band's place, and the tracks leave through its sides on Metal2.
 

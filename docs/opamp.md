@@ -54,7 +54,7 @@ The decoupling costs a little GBW and loop margin. In the whole `signoff run sig
 
 The follower's margin at ff_hot and 1.65 V fell by 2.6 degrees, and its GBW at ss_hot and 0.2 V by 1.1 %, both well inside their rows. The channel rows moved by little (docs/channel.md). The scratch study that found the cause also showed that shorter NMOS cascodes take off a further quarter of the band noise. That is left for a later step, because it takes headroom from the bottom mirror.
 
-Adding the two MIM capacitors made ngspice's operating point in tests/predictions.rs fail at tt and 1.65 V, through gmin and source stepping, although they carry no DC current. With ideal capacitors in their place the solve converged, and with 55 mOhm in series, as in the kit's cap_cmim, it failed again (scratch decks on 2026-12-23). The transient fallback then saw the 1 TH of the DC loop as open and left the output at the rail. That deck now starts the output at the input level with a .nodeset, as opamp_loop and opamp_psrr already do.
+Adding the two MIM capacitors made ngspice's operating point in tests/predictions.rs fail at tt and 1.65 V, through gmin and source stepping, although they carry no DC current. With ideal capacitors in their place the solve converged, and with 55 mOhm in series, as in the kit's cap_cmim, it failed again (scratch decks on 2026-12-23). The transient fallback then saw the 1 TH of the DC loop as open and left the output at the rail. That deck now starts the output at the input level with a .nodeset, as opamp_loop and opamp_psrr already do. With the even finger counts of the matched groups (docs/layout.md) the solve at tt and 1.65 V failed again, and the fallback's point read 2.6 mV/rtHz of white noise. The deck now also puts 10 GOhm from every node to ground, as opamp_loop does, and both conditions converge directly (2026-12-24).
 
 ## Sizing
 

@@ -7,7 +7,7 @@ This is our table of the faults found in the plan, with the test or run that cov
 | Finding | Covered by | State |
 |---|---|---|
 | R1, follower rows judged with the charge amplifier's loop | opamp_loop prints a0_db and gbw_hz from the follower only and pm_deg from the follower, the charge-amplifier loop and the reset loop at both settings; tests/loop_probe.rs holds the probe to loops of known closed form within 1 % and 1 degree, a probe in the wrong sense prints nothing, and a loop whose operating point moves is not measured | built |
-| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 78.9 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 153950 V/V against 173340 V/V, GBW 6.57 MHz against 6.30 MHz, phase margin 69.0 degrees against 77.5) | rows and prediction built on the schematic; the first stage alone gives 62.5 dB to 68.1 dB at the hot corners with the matched groups' even finger counts (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-24), not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
+| R2, 35 mV headroom at 3.135 V | opamp_loop over the locked levels, on the schematic at every corner (worst 78.9 dB, docs/opamp.md); the leasizer prediction at the top input level against ngspice (tests/predictions.rs, ss_hot at 3.1 V: gain 154160 V/V against 170230 V/V, GBW 6.57 MHz against 6.51 MHz, phase margin 69.0 degrees against 74.8, with the matched groups' even finger counts, `cargo test --release --locked --test predictions -- --nocapture`, 2026-12-24) | rows and prediction built on the schematic; the first stage alone gives 62.5 dB to 68.1 dB at the hot corners with the matched groups' even finger counts (`cargo test --release --locked --test first_stage -- --nocapture`, 2026-12-24), not the 76 dB asked (tests/first_stage.rs, listed as miss:first_stage rows) |
 | R3, gm control needed to pay for phase margin | the current switch of docs/opamp.md with each sizing attempt's figures; opamp_loop at all corners and levels and its 0.1 V sweep at ff_cold and ss_hot (gbw_sweep, phase_margin_sweep) | built on the schematic |
 | R4, fast drive edge pulls inn below ground | channel_gain and channel_inl print the lowest and highest inn over their transients and channel_idd over its sweep, and our own rows (cx_recovery_inn_min, cx_recovery_inn_max, inl_inn_min, inl_inn_max, supply_current_inn_min, supply_current_inn_max) hold them to -0.1 V and 3.4 V at every corner; the 100 ns case is the same INL deck at tt with its own rows (inl_fast_edge*): INL 0.0083 %, but inn falls to -0.331 V, listed as miss:channel_inl:fast_edge; tests/channel_benches.rs and tests/gain_bench.rs hold the benches' arithmetic (docs/channel.md) | built on the schematic for channel_gain, channel_inl and channel_idd (`signoff run signoff/channel.toml --only spec -v`, 2026-12-23); channel_noise adds its own with that bench |
 | R5, MIM corners move the gain by 10 % | channel_inl measures the gain on one cycle and sets its staircase from it at each corner (1.85 to 2.25 at the 0.5 pF setting); our own rows inl_stair_bottom and inl_stair_top hold the printed end readings within 20 mV of 0.2 V and 3.1 V (0.1985 V to 0.2004 V and 3.0993 V to 3.1008 V over all nine corners); tests/channel_benches.rs holds the staircase's end to 3.1 V with 10 % less and 10 % more feedback; channel_gain runs at VMID = 0.5 V at every corner | built on the schematic at all nine corners (2026-12-23) |
