@@ -87,26 +87,27 @@ fn every_op_amp_device_is_in_one_row_and_the_matched_groups_are_the_issue_s() {
     }
 }
 
-#[test]
-fn abab_order_fails_with_the_centroids_a_pitch_apart() {
+/// The one finding of the pin row drawn in another order, in p1 (A) and p2 (B).
+fn pin_row_finding(pattern: &str) -> String {
     let (circuit, plan) = row("pin");
-    let order = fingers(&format!("D {} D", "ABAB ".repeat(8)), "p1", "p2");
-    let cell = rows::draw(&circuit, &order, false).cell;
+    let cell = rows::draw(&circuit, &fingers(pattern, "p1", "p2"), false).cell;
     let found = findings(&circuit, &plan.matched, &cell);
     assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("matched group p1, p2: the centroid of p2 lies"), "{}", found[0]);
+    found[0].clone()
+}
+
+#[test]
+fn abab_order_fails_with_the_centroids_a_pitch_apart() {
+    let found = pin_row_finding(&format!("D {} D", "ABAB ".repeat(8)));
+    assert!(found.contains("matched group p1, p2: the centroid of p2 lies"), "{found}");
     // ABAB with a shared source: every finger one pitch on, 2440 nm at 2 um
-    assert!(found[0].contains("(2440.0, 0.0) nm"), "{}", found[0]);
+    assert!(found.contains("(2440.0, 0.0) nm"), "{found}");
 }
 
 #[test]
 fn one_swapped_finger_pair_fails() {
-    let (circuit, plan) = row("pin");
-    let order = fingers(&format!("D BABA {} D", "ABBA ".repeat(7)), "p1", "p2");
-    let cell = rows::draw(&circuit, &order, false).cell;
-    let found = findings(&circuit, &plan.matched, &cell);
-    assert_eq!(found.len(), 1, "{found:?}");
-    assert!(found[0].contains("the centroid of p2 lies"), "{}", found[0]);
+    let found = pin_row_finding(&format!("D BABA {} D", "ABBA ".repeat(7)));
+    assert!(found.contains("the centroid of p2 lies"), "{found}");
 }
 
 /// The nmirror row with one finger's poly moved along the row by `shift` nm: the first

@@ -16,7 +16,7 @@ const WIRE: i32 = 300;
 const PIN: i32 = 380;
 
 /// A port's pin: a square of the given side on the metal's pin layer and its text, over drawn metal.
-fn pin(cell: &mut Cell, metal: pdk::Layer, name: &str, x: i32, y: i32, side: i32) {
+pub(super) fn pin(cell: &mut Cell, metal: pdk::Layer, name: &str, x: i32, y: i32, side: i32) {
     let pin_layer = pdk::pin_layer(metal);
     cell.add(pin_layer, Rect::centred(x, y, side, side));
     cell.label(pin_layer, name, x, y);

@@ -167,7 +167,7 @@ fn read_row(row: &RowFile, opamp: &Circuit) -> Result<RowPlan, String> {
         }
     }
     let unmatched = devices.iter().any(|device| !row.matched.iter().flatten().any(|name| name == &device.name));
-    if unmatched && row.alone.as_deref().map_or(true, str::is_empty) {
+    if unmatched && row.alone.as_deref().is_none_or(str::is_empty) {
         return Err("a device in no matched group needs the row's reason in 'alone'".into());
     }
     if !unmatched && row.alone.is_some() {

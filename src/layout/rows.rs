@@ -5,6 +5,7 @@
 //! rail go down on Metal1 stubs to one Metal2 track per net under the row; the rail's
 //! columns go up to a tap band, or to the top side of a guard ring, under the rail's track.
 
+use super::cells::{pin, RING_CLEARANCE};
 use super::geometry::{Cell, Rect};
 use super::primitives::{self, Polarity};
 use crate::netlist::{Circuit, Device, DeviceKind};
@@ -115,7 +116,7 @@ fn turns(fingers: &[Finger]) -> Vec<usize> {
 
     // the ends: the last finger, the break across the centre, or the middle finger's two breaks
     let mut chosen = vec![0; count];
-    if !mirrored || count % 2 == 0 {
+    if !mirrored || count.is_multiple_of(2) {
         let end_cost = |turn: usize| {
             let centre = if mirrored { breaks(&fingers[free - 1], turn, &fingers[free], 1 - turn) as usize } else { 0 };
             cost[free - 1][turn] + centre
@@ -160,13 +161,6 @@ fn finger_width(device: &Device) -> i32 {
         device.fingers
     );
     device.width / device.fingers as i32
-}
-
-/// A port's pin: a square on the metal's pin layer and its text, over drawn metal.
-fn pin(cell: &mut Cell, metal: pdk::Layer, name: &str, x: i32, y: i32, side: i32) {
-    let pin_layer = pdk::pin_layer(metal);
-    cell.add(pin_layer, Rect::centred(x, y, side, side));
-    cell.label(pin_layer, name, x, y);
 }
 
 /// Round up to the next multiple of the track pitch.
@@ -363,5 +357,3 @@ pub fn draw(circuit: &Circuit, order: &[Option<String>], ring: bool) -> Row {
     Row { cell, fingers: placed, tracks: all_tracks, ring: ring_outer }
 }
 
-/// Clearance from a ringed row's devices and stubs to the inner edge of its ring, as in the switch cells.
-pub const RING_CLEARANCE: i32 = super::cells::RING_CLEARANCE;
