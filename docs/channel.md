@@ -4,6 +4,8 @@ The channel is the thesis's switched-capacitor charge amplifier built around two
 
 The cells are those of docs/cells.md, docs/opamp.md and docs/switches.md, and every unit is a repeated cunit instance of 125 fF. Three local inverters make the complementary gate signals of reset, sample and fbsel. The 10 uA reference at ibias goes into an NMOS diode (bn), whose mirror (bm) feeds a PMOS diode (bpd), and two PMOS outputs of that diode (bp1, bp2) each source 10 uA into the ibias pin of one op-amp.
 
+The channel does not reject a supply change within a cycle. A change of vdd between S1 opening and S4 opening reaches the held output with little attenuation, so vdd must be quiet over that interval. The PSRR figures of docs/opamp.md are those of the op-amp as a follower, not the channel's.
+
 ## Gain bench
 
 benches/channel_gain.sp recovers Cx from the thesis's falling step from 2.5 V to 1.5 V, at vmid = vpark = 0.5 V, with the 2 pF stray from inn to vss, 10 pF on out and the 10 uA reference into ibias. It runs Cx = 0.5 pF, 998 fF and 1.103 pF at both feedback settings. A cycle lasts 100 us and starts at the drive's rising edge. Reset is closed from 10 us to 40 us, the drive falls at 50 us and rises at 100 us with 1 us edges, and sample is closed from 70 us to 80 us. The held output of a cycle is read at 169 us, 1 us before sample closes again. The drive is 2.5 V less a depth (1 V) times a pattern of zeros and ones, so that one source sets the step. Transients run with reltol = 1e-5, a 100 ns maximum step and one thread (see "Cycle order" below for the tolerance).
