@@ -225,7 +225,7 @@ Signoff's table gives +3.04 mV as the worst of offset_3sigma, the upper end of m
 
 Sample 3 reads +1.29 mV at 0.2 V, +0.76 mV at 1.65 V and -1.53 mV at 3.1 V, so its step lies between the two input pairs, as sample 38's did before.
 
-PSRR at 1 kHz over every corner and level of the same run (psrr at 1.65 V, psrr_levels at 0.2 V and 3.1 V). These are the op-amp's figures as a follower. The channel does not reject a supply change within a cycle (the opening of docs/channel.md). Against attempt 10 no figure moved by more than 0.35 dB, the most at ff_cold and 1.65 V (85.98 dB before):
+PSRR at 1 kHz over every corner and level of the same run (psrr at 1.65 V, psrr_levels at 0.2 V and 3.1 V). These are the op-amp's figures as a follower, not the channel's (see the opening of docs/channel.md). Against attempt 10 no figure moved by more than 0.35 dB, the most at ff_cold and 1.65 V (85.98 dB before):
 
 | Corner | 0.2 V | 1.65 V | 3.1 V |
 |---|---|---|---|
